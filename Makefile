@@ -1,0 +1,42 @@
+PYTHON ?= python3
+CONFIG := signoff/vigmet.toml
+RTL_BUILD := build/rtl
+
+.PHONY: setup rtl test test-rtl test-python loop signoff
+
+# SETUP
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# LOGIC
+rtl: $(RTL_BUILD)/search.vvp
+
+$(RTL_BUILD)/search.vvp: rtl/search.sv
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $@ $<
+
+$(RTL_BUILD)/search_tb.vvp: rtl/search.sv tests/rtl/search_tb.sv
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $@ $^
+
+# TESTS
+test: test-rtl test-python
+
+# A failing check fails the target unless its name is listed in known_misses.txt.
+test-rtl: $(RTL_BUILD)/search_tb.vvp
+	vvp -n $< > $(RTL_BUILD)/search_tb.log 2>&1 || true
+	cat $(RTL_BUILD)/search_tb.log
+	grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/search_tb.log
+	awk 'FILENAME == ARGV[1] { if ($$1 != "") known[$$1] = 1; next } \
+	     /^FAIL / && !($$2 in known) { print "unlisted failure: " $$2; bad = 1 } \
+	     END { exit bad }' tests/rtl/known_misses.txt $(RTL_BUILD)/search_tb.log
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# LOOP AND SIGN-OFF
+loop: rtl
+	signoff sim $(CONFIG) loop --corner tt --samples 0
+
+signoff: rtl
+	signoff run $(CONFIG)

@@ -1,0 +1,131 @@
+Detector and PFD polarity with VO leading and lagging QR on both edges
+.include $ROOT/circuits/core.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ibias vdd vbn 2u
+xref vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* BRIDGE DRIVE AND LOGIC CLOCKS
+* The test frequencies are set in the control block at 0.5 and 1.6 times the lock frequency estimated from the corner's own R and C.
+* A fixed pair cannot serve every corner, because lock moves from 1.25 to 3.33 MHz and a lag beyond a quarter period leaves the PFD window.
+.param tedge=200p
+vp pd 0 pulse(0 {vdd} 0 {tedge} {tedge} 1u 2u)
+vpb pbd 0 pulse({vdd} 0 0 {tedge} {tedge} 1u 2u)
+vpm pmd 0 pulse(0 {vdd} 0 {tedge} {tedge} 1u 2u)
+vq qd 0 pulse(0 {vdd} 0.5u {tedge} {tedge} 1u 2u)
+ven end 0 pwl(0 0 0.3u 0 {0.3u+tedge} {vdd})
+rp pd p 50
+rpb pbd pb 50
+rpm pmd pm 1k
+rq qd qr 1k
+ren end loop_en 1k
+
+xcore p pb pm qr loop_en vbn vint vdd 0 core
+
+* INTEGRATOR HOLD
+* The loop is open here, so VINT is held near mid-range through 100 kohm to keep the pump out of its rails.
+vhold hold 0 0.55
+rhold hold vint 100k
+
+* REFERENCE BRIDGE ARM AND CAPACITOR
+xra vr1 ra1 0 rsil w=0.5u l=52.1u b=9
+xrb ra1 ra2 0 rsil w=0.5u l=52.1u b=9
+xrc ra2 ra3 0 rsil w=0.5u l=52.1u b=9
+xrd ra3 ra4 0 rsil w=0.5u l=52.1u b=9
+xre ra4 ra5 0 rsil w=0.5u l=52.1u b=9
+xrf ra5 ra6 0 rsil w=0.5u l=52.1u b=9
+xrg ra6 ra7 0 rsil w=0.5u l=52.1u b=9
+xrh ra7 0 0 rsil w=0.5u l=52.1u b=9
+vr vr1 0 1
+xcref cr 0 cap_cmim w=23.7u l=23.7u
+vc cr 0 dc 0 ac 1
+
+* WIRE LOADS
+xwpm pm 0 cparasitic c=3f
+xwqr qr 0 cparasitic c=3f
+
+.option method=gear reltol=1e-4
+.csparam supply={vdd} tedge={tedge}
+.save v(xcore.up) v(xcore.dn) v(p) i(vr) i(vc)
+.control
+set num_threads=1
+set ok = 1
+
+* LOCK ESTIMATE
+* Lock falls at f RC = 0.098 for this bridge under square-wave drive.
+op
+let rref = -1/i(vr)
+set rref = "$&rref"
+ac lin 1 1e6 1e6
+let cref = abs(imag(i(vc)))/(2*pi*1e6)
+let flock = 0.098/($rref*cref)
+let flow = 0.5*flock
+let fhigh = 1.6*flock
+set flow = "$&flow"
+set fhigh = "$&fhigh"
+echo "estimated lock $&flock Hz from R $rref ohm and C $&cref F"
+
+* EARLY AND LATE CROSSING
+foreach freq $flow $fhigh
+  let period = 1/$freq
+  let high = period/2 - const.tedge
+  let quarter = period/4
+  let settle = 2.5*period
+  if settle < 2u
+    let settle = 2u
+  end
+  let tstop = settle + 2.2*period
+  set period = "$&period"
+  set high = "$&high"
+  set quarter = "$&quarter"
+  set settle = "$&settle"
+  set tstop = "$&tstop"
+  alter @vp[pulse] = [ 0 $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
+  alter @vpb[pulse] = [ $&const.supply 0 0 $&const.tedge $&const.tedge $high $period ]
+  alter @vpm[pulse] = [ 0 $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
+  alter @vq[pulse] = [ 0 $&const.supply $quarter $&const.tedge $&const.tedge $high $period ]
+  tran 4n $tstop
+  let vmid = const.supply/2
+  let t0 = -1
+  meas tran t0 when v(p)=$&vmid rise=1 td=$settle
+  if t0 < 0 | t0 + $period > $tstop
+    set ok = 0
+  else
+    let t1 = t0 + $period/2
+    let t2 = t0 + $period
+    meas tran upre integ v(xcore.up) from=$&t0 to=$&t1
+    meas tran dnre integ v(xcore.dn) from=$&t0 to=$&t1
+    meas tran upfe integ v(xcore.up) from=$&t1 to=$&t2
+    meas tran dnfe integ v(xcore.dn) from=$&t1 to=$&t2
+    let wupre = 1e9*upre/const.supply
+    let wdnre = 1e9*dnre/const.supply
+    let wupfe = 1e9*upfe/const.supply
+    let wdnfe = 1e9*dnfe/const.supply
+    echo "at $freq Hz: UP $&wupre ns and DN $&wdnre ns on rising edges, UP $&wupfe ns and DN $&wdnfe ns on falling edges"
+    let limit = 1e9*0.3*$period
+    if $freq < $fhigh
+      if wupre < 2 | wupre > limit | wdnre > 2 | wupfe < 2 | wupfe > limit | wdnfe > 2
+        set ok = 0
+      end
+      set uprise = "$&wupre"
+      set upfall = "$&wupfe"
+    else
+      if wdnre < 2 | wdnre > limit | wupre > 2 | wdnfe < 2 | wdnfe > limit | wupfe > 2
+        set ok = 0
+      end
+      set dnrise = "$&wdnre"
+      set dnfall = "$&wdnfe"
+    end
+  end
+end
+
+echo "polarity_ok = $ok"
+if $ok > 0
+  echo "up_lead_rise_ns = $uprise"
+  echo "up_lead_fall_ns = $upfall"
+  echo "dn_lag_rise_ns = $dnrise"
+  echo "dn_lag_fall_ns = $dnfall"
+end
+.endc
+.end

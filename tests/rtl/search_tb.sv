@@ -1,0 +1,219 @@
+// Self-checking testbench of the band search against a behavioural CCO.
+`timescale 1ns/1ps
+
+module search_tb;
+
+  localparam real REF_PERIOD = 1000.0 / 24.0;  // ns
+  localparam int  TARGET = 47;
+  localparam int  N0 = 32;                      // CCO current offset in code steps
+  localparam real F_TARGET = 16.0e9 / (TARGET * REF_PERIOD);  // Hz, count of exactly TARGET
+
+  logic       ref_clk = 1'b0;
+  logic       en = 1'b0;
+  logic       f = 1'b0;
+  logic [5:0] coarse;
+  logic       loop_en;
+  logic       ready;
+
+  search dut (.ref_clk, .en, .f, .coarse, .loop_en, .ready);
+
+  // CLOCKS
+  bit  ref_running = 1'b1;
+  bit  cco_running = 1'b1;
+  real cco_gain = F_TARGET / (N0 + 37);  // Hz per code step
+
+  always begin
+    #(REF_PERIOD / 2.0);
+    if (ref_running) ref_clk = ~ref_clk;
+  end
+
+  // The CCO half period follows the code with no lag, and its phase is
+  // unrelated to ref_clk.
+  initial begin
+    #3.217;
+    forever begin
+      if (cco_running && known({2'b00, coarse})) begin
+        #(0.5e9 / (cco_gain * (N0 + coarse)));
+        f = ~f;
+      end else begin
+        f = 1'b0;
+        #7.0;
+      end
+    end
+  end
+
+  // RESULTS
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input string name, input bit ok, input string detail = "");
+    if (ok) begin
+      passed++;
+      $display("PASS %s %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s %s", name, detail);
+    end
+  endtask
+
+  // UNKNOWN AND RESET MONITOR
+  // Icarus 13 returns true from $isunknown on a fully known concatenation, so a
+  // reduction XOR is used instead.
+  function automatic bit known(input logic [7:0] value);
+    return (^value) !== 1'bx;
+  endfunction
+
+  int  unknown_outputs = 0;
+  int  nonzero_in_reset = 0;
+  real en_rise_time = 0.0;
+
+  always @(coarse or loop_en or ready or posedge ref_clk or negedge ref_clk or en) begin
+    #0.001;
+    if ($time > 0) begin
+      if (!known({coarse, loop_en, ready})) unknown_outputs++;
+      if (!en && {coarse, loop_en, ready} !== '0) nonzero_in_reset++;
+    end
+  end
+
+  // TRIAL AND READY COUNTERS
+  int         trial_rises = 0;
+  logic [5:0] coarse_last = '0;
+
+  always @(coarse) begin
+    for (int i = 0; i < 6; i++)
+      if (coarse[i] === 1'b1 && coarse_last[i] !== 1'b1) trial_rises++;
+    coarse_last = coarse;
+  end
+
+  int ref_since_loop_en = 0;
+
+  always @(posedge ref_clk)
+    if (loop_en === 1'b1 && ready !== 1'b1) ref_since_loop_en++;
+
+  // SEARCH CASE
+  task automatic enable_fresh();
+    en = 1'b0;
+    #500;
+    trial_rises = 0;
+    ref_since_loop_en = 0;
+    en = 1'b1;
+    en_rise_time = $realtime;
+  endtask
+
+  task automatic search_case(input string name, input int ideal);
+    real t_loop_en;
+    int  tolerance;
+    int  error;
+    bit  done;
+
+    cco_gain = F_TARGET / (N0 + ideal);
+    enable_fresh();
+
+    fork : wait_loop
+      begin wait (loop_en === 1'b1); done = 1'b1; end
+      begin #60000; done = 1'b0; end
+    join_any
+    disable wait_loop;
+    t_loop_en = $realtime - en_rise_time;
+    check({name, "_loop_en"}, done, $sformatf("after %0.2f us", t_loop_en / 1000.0));
+    if (!done) return;
+
+    // One code step, plus the code span of 1.5 counts at the target.
+    // Beyond the band the search must end on the band edge itself.
+    tolerance = 1 + $ceil(1.5 * (N0 + ideal) / TARGET);
+    if (ideal < 0 || ideal > 63) tolerance = 0;
+    error = int'(coarse) - (ideal < 0 ? 0 : ideal > 63 ? 63 : ideal);
+    check({name, "_code"}, error <= tolerance && error >= -tolerance,
+          $sformatf("code %0d, ideal %0d, tolerance %0d", coarse, ideal, tolerance));
+    check({name, "_six_steps"}, trial_rises == 6, $sformatf("%0d trial bits", trial_rises));
+
+    // Six steps of 16 periods each, at the fastest and slowest codes of the band.
+    check({name, "_step_time"},
+          t_loop_en > 6 * 16.0e9 / (cco_gain * (N0 + 63))
+          && t_loop_en < 24 * REF_PERIOD + 6 * (20.0e9 / (cco_gain * N0) + 12 * REF_PERIOD),
+          $sformatf("%0.2f us", t_loop_en / 1000.0));
+
+    fork : wait_ready
+      begin wait (ready === 1'b1); done = 1'b1; end
+      begin #20000; done = 1'b0; end
+    join_any
+    disable wait_ready;
+    check({name, "_ready"}, done && ref_since_loop_en == 256,
+          $sformatf("%0d ref_clk cycles after loop_en", ref_since_loop_en));
+  endtask
+
+  // SEQUENCE
+  initial begin
+    bit quiet;
+
+    // reset with en low
+    #2000;
+    check("reset_outputs_zero", {coarse, loop_en, ready} === '0 && nonzero_in_reset == 0);
+
+    // two ref_clk cycles after enable, no search progress yet
+    en = 1'b1;
+    en_rise_time = $realtime;
+    @(posedge ref_clk);
+    @(posedge ref_clk);
+    #1;
+    check("reset_known_after_two_cycles", known({coarse, loop_en, ready})
+          && {coarse, loop_en, ready} === '0);
+    en = 1'b0;
+    #1;
+    check("reset_async_clear", {coarse, loop_en, ready} === '0);
+
+    // searches at both band ends and in the middle
+    search_case("code_0", 0);
+    search_case("code_63", 63);
+    search_case("code_37", 37);
+    search_case("code_beyond_top", 70);
+    search_case("code_below_bottom", -4);
+
+    // en dropped mid-search and after ready
+    cco_gain = F_TARGET / (N0 + 21);
+    enable_fresh();
+    #5000;
+    en = 1'b0;
+    #2;
+    check("reenable_mid_clears", {coarse, loop_en, ready} === '0);
+    search_case("reenable_mid_search", 21);
+    #3000;
+    search_case("reenable_after_ready", 50);
+
+    // CCO dead: every step times out as too slow and the search still ends
+    cco_running = 1'b0;
+    enable_fresh();
+    fork : wait_dead
+      begin wait (ready === 1'b1); quiet = 1'b1; end
+      begin #100000; quiet = 1'b0; end
+    join_any
+    disable wait_dead;
+    check("dead_cco", quiet && coarse === 6'd63 && trial_rises == 6,
+          $sformatf("ready %b, code %0d after %0.2f us", ready, coarse, ($realtime - en_rise_time) / 1000.0));
+    cco_running = 1'b1;
+
+    // ref_clk held low from enable
+    en = 1'b0;
+    #500;
+    ref_running = 1'b0;
+    ref_clk = 1'b0;
+    en = 1'b1;
+    quiet = 1'b1;
+    repeat (100) begin
+      #1000;
+      if (ready !== 1'b0 || loop_en !== 1'b0) quiet = 1'b0;
+    end
+    check("ref_clk_stopped", quiet, "100 us without ref_clk");
+    en = 1'b0;
+    ref_running = 1'b1;
+    #500;
+
+    check("no_unknown_outputs", unknown_outputs == 0, $sformatf("%0d unknown samples", unknown_outputs));
+    check("zero_in_reset", nonzero_in_reset == 0, $sformatf("%0d nonzero samples with en low", nonzero_in_reset));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "search_tb failed");
+    $finish;
+  end
+
+endmodule
