@@ -20,7 +20,7 @@ $(RTL_BUILD)/search_tb.vvp: rtl/search.sv tests/rtl/search_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # TESTS
-test: test-rtl test-python
+test: setup test-rtl test-python
 
 # A failing check fails the target unless its name is listed in known_misses.txt.
 test-rtl: $(RTL_BUILD)/search_tb.vvp
@@ -35,8 +35,11 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 # LOOP AND SIGN-OFF
-loop: rtl
-	signoff sim $(CONFIG) loop --corner tt --samples 0
+loop: setup rtl
+	mkdir -p build
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27 | tee build/loop.txt
+	@grep -o 'fout_mhz=[0-9.eE+-]*' build/loop.txt | sed 's/fout_mhz=/FOUT locked at typical, 27 C: /; s/$$/ MHz/' | grep . \
+	  || { echo "no locked frequency was printed"; exit 1; }
 
 signoff: rtl
 	signoff run $(CONFIG)

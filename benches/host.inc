@@ -1,9 +1,9 @@
 * Supply, bias, enable and reference clock as the host chip provides them.
-* Expects the deck to drive en_source and to instantiate vigmet on VDD, EN,
-* IBIAS, REF_CLK, FOUT and READY.
+* The deck sets vhost, drives en_source and places vigmet on VDD, EN, IBIAS,
+* REF_CLK, FOUT and READY.
 
 * SUPPLY
-vvdd vdd_source 0 {vdd}
+vvdd vdd_source 0 {vhost}
 rvdd vdd_source VDD 1
 cdecouple VDD 0 200p
 
@@ -15,7 +15,7 @@ ribias VDD IBIAS 20meg
 * ENABLE AND REFERENCE CLOCK
 ren en_source EN 1k
 cen EN 0 1p
-vref ref_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 20.333n 41.667n)
+vref ref_source 0 pulse(0 {vhost} 5n 0.5n 0.5n 20.333n 41.667n)
 rref ref_source REF_CLK 100
 cref REF_CLK 0 5f
 

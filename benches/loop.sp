@@ -4,6 +4,7 @@ Vigmet loop from enable, band search co-simulated
 .include $ROOT/benches/search_cosim.inc
 
 .include $ROOT/benches/host.inc
+.param vhost={vdd}
 
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 xtop VDD 0 EN IBIAS FOUT READY F COARSE_L0 COARSE_L1 COARSE_L2 COARSE_L3 COARSE_L4 COARSE_L5 LOOP_EN_L READY_L vigmet
@@ -14,12 +15,14 @@ xtop VDD 0 EN IBIAS FOUT READY F COARSE_L0 COARSE_L1 COARSE_L2 COARSE_L3 COARSE_
 set num_threads=1
 save v(F) v(xtop.vint) v(EN) v(LOOP_EN_L) v(xtop.xcore.xdet.vo) v(xtop.QR) v(READY) vvdd#branch
 
-* STOP 3 US AFTER READY
-stop when v(READY) > 0.6
-tran 0.2n 45u
+* STOP 7 US AFTER THE LOOP CLOSES
+* The loop settles within about 5 us of LOOP_EN, so the run ends before READY, which the
+* measurement does not need.
+stop when v(LOOP_EN_L) > 0.6
+tran 2n 45u
 let t_stop = time[length(time)-1]
 if t_stop < 44.9u
-  let t_end = t_stop + 3u
+  let t_end = t_stop + 7u
   delete all
   set t_end_text = "$&t_end"
   stop when time > $t_end_text

@@ -31,23 +31,31 @@ tran 20n $&tstop
 let vmid = $&supply/2
 
 * SWITCHING POINTS
+* VO must rise once and fall once. It is checked for chatter by its extremes between the switching points, because a measure that finds nothing fails the run.
 let tup = -1
 let tdown = -1
-let textra = -1
 meas tran tup when v(xcore.xdet.vo)=$&vmid rise=1
 meas tran tdown when v(xcore.xdet.vo)=$&vmid fall=1
-meas tran textra when v(xcore.xdet.vo)=$&vmid rise=2
-if tup > 0 & tdown > tup & textra < 0
-  meas tran xup find v(xcore.x) at=$&tup
-  meas tran yup find v(xcore.y) at=$&tup
-  meas tran xdown find v(xcore.x) at=$&tdown
-  meas tran ydown find v(xcore.y) at=$&tdown
-  let vup = 1000*(xup - yup)
-  let vdown = 1000*(xdown - ydown)
-  let offset = (vup + vdown)/2
-  let hysteresis = (vup - vdown)/2
-  echo "offset_mv = $&offset"
-  echo "hysteresis_mv = $&hysteresis"
+if tup > 0 & tdown > tup + 1u
+  let thigh = tup + 200n
+  let tlow = tdown - 200n
+  let tafter = tdown + 200n
+  meas tran vhigh min v(xcore.xdet.vo) from=$&thigh to=$&tlow
+  meas tran vlow max v(xcore.xdet.vo) from=$&tafter to=$&const.tstop
+  if vhigh > vmid & vlow < vmid
+    meas tran xup find v(xcore.x) at=$&tup
+    meas tran yup find v(xcore.y) at=$&tup
+    meas tran xdown find v(xcore.x) at=$&tdown
+    meas tran ydown find v(xcore.y) at=$&tdown
+    let vup = 1000*(xup - yup)
+    let vdown = 1000*(xdown - ydown)
+    let offset = (vup + vdown)/2
+    let hysteresis = (vup - vdown)/2
+    echo "offset_mv = $&offset"
+    echo "hysteresis_mv = $&hysteresis"
+  else
+    echo "VO chatters between the switching points"
+  end
 else
   echo "no clean switching pair in the ramp"
 end

@@ -30,7 +30,7 @@ xfout fout f vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(f) v(vdd) v(vbn) v(vint) v(xcco.a4) v(xcco.b4)
+save v(f) v(vdd) v(vbn) v(vint) v(xcco.a4) v(xcco.b4) v(xcco.rail)
 tran 2n 20u
 meas tran vsup find v(vdd) at=19.9u
 meas tran vbias find v(vbn) at=19.9u
@@ -62,13 +62,15 @@ if f_mhz < 2 or f_mhz > 40
 end
 
 * HALVES COMPLEMENTARY AT THREE EDGES OF F
+* The ring swings between VSS and its current-fed rail, so the split is judged against the rail.
 foreach edge 4 7 10
   let te = 0
   meas tran te when v(f)=$&vh rise=$edge td=11u
   if te > ta
     meas tran va find v(xcco.a4) at=$&te
     meas tran vb find v(xcco.b4) at=$&te
-    if abs(va - vb) < 0.6*vsup
+    meas tran vr find v(xcco.rail) at=$&te
+    if abs(va - vb) < 0.6*vr
       let started = 0
     end
   else

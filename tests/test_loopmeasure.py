@@ -123,10 +123,11 @@ def test_locking_run(tmp_path, capsys):
     assert figures["locked"] == 1
     assert figures["lock_time_us"] == pytest.approx(expected_lock_time(), abs=0.4)
     assert figures["period_ns"] == pytest.approx(122.0, abs=0.05)
+    assert figures["fout_mhz"] == pytest.approx(8.197, abs=0.005)
     assert figures["vint_lock_v"] == pytest.approx(0.55, abs=0.002)
     assert figures["overshoot_pct"] < 1.0
     assert figures["idd_ua"] == pytest.approx(50.0, rel=0.01)
-    assert list(figures) == ["locked", "lock_time_us", "period_ns", "vint_lock_v", "overshoot_pct", "idd_ua"]
+    assert list(figures) == ["locked", "lock_time_us", "period_ns", "fout_mhz", "vint_lock_v", "overshoot_pct", "idd_ua"]
 
 
 def test_slower_settling_gives_later_lock(tmp_path, capsys):

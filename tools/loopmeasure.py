@@ -168,6 +168,7 @@ def measure(run):
         figures["lock_time_us"] = 1e6 * (t_lock - t_enable)
 
     figures["period_ns"] = 1e9 * period
+    figures["fout_mhz"] = 1e-6 / period
     figures["vint_lock_v"] = vint
 
     if locked:
