@@ -46,18 +46,22 @@ This is the first cut. Every block exists at transistor level and every bench of
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/vigmet.toml BENCH --corner tt --samples 0`, at 1.2 V. The corner runs are in `doc/benches.rst`.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/vigmet.toml BENCH --corner C --samples 0`, which also runs the temperature ends that a row names. The slow corner is ss, 1.08 V, -40 C with low R and C; the fast corner is ff, 1.32 V, 125 C with high R and C. CPU times are in `doc/benches.rst`.
 
-| Row | Limit | Figure (typical) | State |
-|---|---|---|---|
-| Loop locks at typical (function_typical) | locked | transient stops with "timestep too small" before the loop closes | open |
-| Charge-pump mismatch over 0.4 to 0.7 V | 1.6 % | 0.48 % at -40 C, 1.04 % at 125 C | met at typical |
-| Detector offset (tt, no mismatch) | 15 mV at 3 sigma | 1.79 mV | see `doc/benches.rst` for mismatch |
-| Detector hysteresis | 1 mV | 0.23 mV | met at typical |
-| PFD polarity, four cases | all right | right | met at typical |
-| CCO top, highest code, VINT 0.7 V | 16 MHz at slow, -40 C | 17.6 MHz at typical | see corners |
-| Tuning F(0.4 V)/F(0.5 V) | at most 0.55 | 0.46 at -40 C, 0.59 at 125 C | missed at 125 C |
-| Tuning F(0.7 V)/F(0.5 V) | at least 1.9 | 1.70 at -40 C, 1.53 at 125 C | missed |
+| Row | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|
+| Loop locks (function_typical and the loop rows) | locked | transient stops with "timestep too small" before LOOP_EN | same | same | open |
+| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.48 % (-40 C), 1.04 % (125 C) | 0.41 %, 0.46 % | 0.81 %, 0.86 % | met on the schematic |
+| Detector offset, no mismatch | 15 mV at 3 sigma | 1.79 mV | 0.54 mV | 3.48 mV | 30 mismatch samples run in CI |
+| Detector hysteresis | 1 mV | 0.23 mV | 0.29 mV | 0.21 mV | met |
+| PFD polarity, four cases | all right | right | right | right | met |
+| Bridge driver on-resistance | 0.1 % of R at the slow corner | 0.044 % | 0.081 % | 0.027 % | met |
+| Detection delay change, 1.08 to 1.32 V | 20 ps | 529 ps | 722 ps | 342 ps | open |
+| CCO top, highest code, VINT 0.7 V | 16 MHz at the slow corner | 17.6 MHz | 18.5 MHz | | met |
+| CCO bottom, lowest code, VINT 0.4 V | 4.5 MHz at the fast corner | 2.4 MHz | 3.3 MHz | ring does not start at 125 C | open |
+| F(0.4 V)/F(0.5 V) | at most 0.55 | 0.46, 0.59 | 0.62, 0.70 | 0.94 (-40 C) | open |
+| F(0.7 V)/F(0.5 V) | at least 1.9 | 1.70, 1.53 | 1.56, 1.42 | 2.32 (-40 C) | open |
+| Start-up from a supply ramp | started | started | started at both ends | started at -40 C only | open |
 
 ## Commands
 
