@@ -7,6 +7,8 @@ xienn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.
 * The diode is closed through a pass switch, which carries no DC current and opens at power-down.
 xpass IBIAS EN VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xoff VBN enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* The host current is sunk at power-down, so the IBIAS pin stays near VSS instead of rising to the source's compliance.
+xsink IBIAS enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * PMOS BIAS, 1 uA
 xnb vbp VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -89,4 +89,18 @@ Loop simulation
   that were dumped, the failure came while the CCO restorer was switching,
   just after the accepted step had doubled to about 1 ns.
 - ``cshunt=1e-16`` (in the sign-off's ngspice options) moved the failure later
-  but did not remove it. The loop rows stay open until the cause is found.
+  but did not remove it. Larger values (1e-14 and up) ran 10 us but slowed
+  the CCO by 32 %, so they change the circuit and were not used.
+- Before each failure the accepted step doubled eight times in a row, from
+  9 ps to 0.95 ns, while the CCO restorer was switching, and Newton then
+  failed at every step size. The default ``chgtol`` of 1e-14 C is larger than
+  any node charge here (a few fF at about 1 V), so the truncation check hardly
+  limits the step on these microamp nodes. ``chgtol=1e-16`` ran 10 us cleanly
+  at the typical and fast corners, but still failed at 14.7 us at typical and
+  9.9 us at the slow corner, before the search had finished, at about
+  70 CPU seconds per simulated microsecond. PSP103 rebuilt without its SOA
+  check, pivoting changes and a sine REF_CLK did not remove the failure.
+  The loop rows stay open until the cause is found and a run fits its budget.
+- The bench's 2 uA bias source, with 20 Mohm in parallel, drove IBIAS to
+  4.8 V while EN was low, because power-down opened the reference diode's path.
+  gm now sinks the host current at power-down.
