@@ -15,8 +15,9 @@ xnb vbp VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpb vbp vbp VDD VDD sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * THRESHOLD REPLICA
-* The replica draws VGS/R from a fixed current, and its remainder is subtracted from the input branch.
-* The threshold of the input device then cancels, leaving I = (VINT - R*Ix)/R.
+* The replica draws VGS/R from a fixed current, and its remainder is subtracted from the input branch,
+* to leave I = (VINT - R*Ix)/R. With R*Ix about 0.37 V, below the input device's VGS, the replica diode
+* is nearly off, so the threshold does not cancel yet and the output stays close to (VINT - VGS)/R.
 xpx gr vbp VDD VDD sg13_lv_pmos w=2.5u l=4u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 xrr gr VSS VSS rppd w=0.5u l=568u
 xnr gr gr VSS VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
