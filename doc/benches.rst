@@ -126,6 +126,10 @@ they show the size of a run, not a figure of the present design.
      -
      -
 
+The whole ``signoff run signoff/vigmet.toml`` of CI took 34 minutes on
+8 cores and 258 CPU minutes, with every whole-loop run stopping between 2 and
+14 us (the loop, release, re-enable and supply benches, 45 runs in all).
+
 The loop bench has a budget of 6 CPU minutes at the typical corner. No
 whole-loop run has reached lock yet. With the internal step held to 0.2 ns a
 run cost about 2.4 CPU minutes for each simulated microsecond, and with a 1 ns

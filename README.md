@@ -46,13 +46,14 @@ This is the first cut. Every block exists at transistor level and every bench of
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/vigmet.toml BENCH --corner C --samples 0`, which also runs the temperature ends that a row names. The slow corner is ss, 1.08 V, -40 C with low R and C; the fast corner is ff, 1.32 V, 125 C with high R and C. CPU times are in `doc/benches.rst`.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/vigmet.toml BENCH --corner C --samples 0`, which also runs the temperature ends that a row names. The slow corner is ss, 1.08 V, -40 C with low R and C; the fast corner is ff, 1.32 V, 125 C with high R and C. The mismatch row comes from the whole `signoff run` of CI. CPU times are in `doc/benches.rst`.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
 | Loop locks (function_typical and the loop rows) | locked | transient stops with "timestep too small" before LOOP_EN | same | same | open |
 | Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.48 % (-40 C), 1.04 % (125 C) | 0.41 %, 0.46 % | 0.81 %, 0.86 % | met on the schematic |
-| Detector offset, no mismatch | 15 mV at 3 sigma | 1.79 mV | 0.54 mV | 3.48 mV | 30 mismatch samples run in CI |
+| Detector offset, no mismatch | 15 mV at 3 sigma | 1.79 mV | 0.54 mV | 3.48 mV | |
+| Detector offset, 30 mismatch samples | 15 mV at 3 sigma, slow corner | | -11.3 / +11.6 mV | | met on the schematic (`signoff run`) |
 | Detector hysteresis | 1 mV | 0.23 mV | 0.29 mV | 0.21 mV | met |
 | PFD polarity, four cases | all right | right | right | right | met |
 | Bridge driver on-resistance | 0.1 % of R at the slow corner | 0.044 % | 0.081 % | 0.027 % | met |
