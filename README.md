@@ -50,7 +50,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Loop locks (function_typical and the loop rows) | locked | transient stops with "timestep too small" before LOOP_EN | same | same | open |
+| Loop locks (function_typical and the loop rows) | locked | every run stops with "timestep too small" 2 to 14 us after the start, before lock | same | same | open |
 | Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.48 % (-40 C), 1.04 % (125 C) | 0.41 %, 0.46 % | 0.81 %, 0.86 % | met on the schematic |
 | Detector offset, no mismatch | 15 mV at 3 sigma | 1.79 mV | 0.54 mV | 3.48 mV | |
 | Detector offset, 30 mismatch samples | 15 mV at 3 sigma, slow corner | | -11.3 / +11.6 mV | | met on the schematic (`signoff run`) |
