@@ -110,7 +110,7 @@ Second reading
      - The rising-edge PFD is held in reset during every P-low half cycle and
        the falling-edge PFD during every P-high half cycle, so a stray edge
        holds UP or DN for at most a quarter period.
-     - the ``supply`` bench steps VDD from 1.08 V to 1.32 V in 1 ns while
+     - the ``supply`` bench steps VDD from 1.08 V to 1.32 V in about 0.2 ns while
        locked and must settle again
    * - 2
      - A band found at one temperature end may not hold at the other, once
