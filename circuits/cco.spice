@@ -30,8 +30,8 @@ xholdb b0 EN rail rail sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=
 
 * OUTPUT COMPARATOR
 * A PMOS pair reads the two ring halves, which swing only up to the rail voltage. Its tail is
-* a copy of the control current, so the comparator speeds up with the ring. There is no
-* latch in the restorer, to avoid a regenerative flip that the transient solver cannot follow.
+* a copy of the control current, so the comparator speeds up with the ring. It replaces a
+* cross-coupled PMOS level shifter, which did not flip with the ring rail at 0.41 V.
 xct ctail ICTRL VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xca da a8 ctail ctail sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xcb db b8 ctail ctail sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
