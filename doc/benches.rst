@@ -126,8 +126,8 @@ they show the size of a run, not a figure of the present design.
      -
      -
 
-The whole ``signoff run signoff/vigmet.toml`` of CI took 34 minutes on
-8 cores and 258 CPU minutes, with every whole-loop run stopping between 2 and
+The whole ``.ci/run`` in a clean clone took 34 and 35 minutes on 8 cores
+in two runs (258 and 268 CPU minutes), with every whole-loop run stopping between 2 and
 14 us (the loop, release, re-enable and supply benches, 45 runs in all).
 
 The loop bench has a budget of 6 CPU minutes at the typical corner. No
