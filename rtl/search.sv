@@ -2,8 +2,9 @@
 `timescale 1ns/1ps
 
 module search #(
-  parameter int TARGET = 47,        // ref_clk cycles in 16 f periods at the typical lock
-  parameter int START_WAIT = 24,    // ref_clk cycles for bias and CCO start-up
+  parameter int GATE_PERIODS = 8,   // f periods in one count
+  parameter int TARGET = 23,        // ref_clk cycles in the gate at the typical lock (23.4)
+  parameter int START_WAIT = 72,    // ref_clk cycles for bias, CCO start-up and the VINT preset
   parameter int SETTLE_WAIT = 4,    // ref_clk cycles after each trial code change
   parameter int TIMEOUT = 255,      // ref_clk cycles before a missing f counts as too slow
   parameter int READY_DELAY = 256   // ref_clk cycles from loop_en to ready
@@ -31,7 +32,7 @@ module search #(
   // every step starts from a clean gate even when f has stopped.
   logic       arm;
   logic [1:0] arm_pipe;
-  logic [3:0] f_count;
+  logic [7:0] f_count;
   logic       gate;
   logic       gate_done;
 
@@ -48,11 +49,11 @@ module search #(
       if (!gate) begin
         gate    <= 1'b1;
         f_count <= '0;
-      end else if (f_count == 4'd15) begin
+      end else if (f_count == 8'(GATE_PERIODS - 1)) begin
         gate      <= 1'b0;
         gate_done <= 1'b1;
       end else begin
-        f_count <= f_count + 4'd1;
+        f_count <= f_count + 8'd1;
       end
     end
 

@@ -4,9 +4,11 @@
 module search_tb;
 
   localparam real REF_PERIOD = 1000.0 / 24.0;  // ns
-  localparam int  TARGET = 47;
+  localparam int  TARGET = 23;
+  localparam int  GATE = 8;                     // f periods in one count
+  localparam int  START_WAIT = 72;
   localparam int  N0 = 32;                      // CCO current offset in code steps
-  localparam real F_TARGET = 16.0e9 / (TARGET * REF_PERIOD);  // Hz, count of exactly TARGET
+  localparam real F_TARGET = 8.2e6;             // Hz, typical lock, 23.4 counts
 
   logic       ref_clk = 1'b0;
   logic       en = 1'b0;
@@ -86,6 +88,8 @@ module search_tb;
   end
 
   int ref_since_loop_en = 0;
+  real landing_low = 100.0;
+  real landing_high = -100.0;
 
   always @(posedge ref_clk)
     if (loop_en === 1'b1 && ready !== 1'b1) ref_since_loop_en++;
@@ -100,13 +104,15 @@ module search_tb;
     en_rise_time = $realtime;
   endtask
 
-  task automatic search_case(input string name, input int ideal);
+  task automatic search_case(input string name, input int ideal, input real between = 0.0);
     real t_loop_en;
+    real landing;
+    real step;
     int  tolerance;
     int  error;
     bit  done;
 
-    cco_gain = F_TARGET / (N0 + ideal);
+    cco_gain = F_TARGET / (N0 + ideal + between);
     enable_fresh();
 
     fork : wait_loop
@@ -127,10 +133,22 @@ module search_tb;
           $sformatf("code %0d, ideal %0d, tolerance %0d", coarse, ideal, tolerance));
     check({name, "_six_steps"}, trial_rises == 6, $sformatf("%0d trial bits", trial_rises));
 
-    // Six steps of 16 periods each, at the fastest and slowest codes of the band.
+    // Landing against the typical lock. One count is 4.3 %, so the count alone
+    // lands 5.4 % low to 1.8 % high, and the last code step adds to either side.
+    if (ideal >= 0 && ideal <= 63) begin
+      landing = 100.0 * (real'(N0 + coarse) / (N0 + ideal + between) - 1.0);
+      step = 100.0 / real'(N0 + ideal);
+      if (landing < landing_low) landing_low = landing;
+      if (landing > landing_high) landing_high = landing;
+      check({name, "_landing"}, landing >= -5.4 - step && landing <= 1.8 + step,
+            $sformatf("%0.2f %% from the target, one step %0.2f %%", landing, step));
+    end
+
+    // Six steps of GATE periods each, at the fastest and slowest codes of the band.
     check({name, "_step_time"},
-          t_loop_en > 6 * 16.0e9 / (cco_gain * (N0 + 63))
-          && t_loop_en < 24 * REF_PERIOD + 6 * (20.0e9 / (cco_gain * N0) + 12 * REF_PERIOD),
+          t_loop_en > 6 * GATE * 1.0e9 / (cco_gain * (N0 + 63))
+          && t_loop_en < START_WAIT * REF_PERIOD
+                         + 6 * ((GATE + 4) * 1.0e9 / (cco_gain * N0) + 12 * REF_PERIOD),
           $sformatf("%0.2f us", t_loop_en / 1000.0));
 
     fork : wait_ready
@@ -145,6 +163,7 @@ module search_tb;
   // SEQUENCE
   initial begin
     bit quiet;
+    int phase_seed;
 
     // reset with en low
     #2000;
@@ -163,6 +182,20 @@ module search_tb;
     check("reset_async_clear", {coarse, loop_en, ready} === '0);
 
     // searches at both band ends and in the middle
+    // Each band end is searched from several CCO phases against ref_clk, with
+    // the target halfway between two codes, so that the landing is seen on
+    // both sides of the target.
+    phase_seed = 7;
+    for (int k = 0; k < 16; k++) begin
+      #(0.0731 * ($urandom(phase_seed) % 1000));
+      search_case($sformatf("code_1_phase%0d", k), 1, 0.5);
+    end
+    for (int k = 0; k < 16; k++) begin
+      #(0.0731 * ($urandom(phase_seed) % 1000));
+      search_case($sformatf("code_61_phase%0d", k), 61, 0.5);
+    end
+    check("landing_two_sided", landing_low < 0.0 && landing_high > 0.0,
+          $sformatf("landings from %0.2f to %0.2f %%", landing_low, landing_high));
     search_case("code_0", 0);
     search_case("code_63", 63);
     search_case("code_37", 37);
