@@ -21,7 +21,9 @@ rpm pmd pm 1k
 rq qd qr 1k
 ren end loop_en 1k
 
-xcore p pb pm qr loop_en vbn vint vdd 0 core
+vrefs vrefs 0 0.5
+rref vrefs vref 10k
+xcore p pb pm qr loop_en vbn vref vint vdd 0 core
 
 * INTEGRATOR HOLD
 * The loop is open here, so VINT is held near mid-range through 100 kohm to keep the pump out of its rails.
@@ -46,8 +48,9 @@ xwpm pm 0 cparasitic c=3f
 xwqr qr 0 cparasitic c=3f
 
 .option method=gear reltol=1e-4
+* The transients are capped at a 2 ns step. Without it the run at the slow corner stopped with "timestep too small".
 .csparam supply={vdd} tedge={tedge}
-.save v(xcore.up) v(xcore.dn) v(p) i(vr) i(vc)
+.save v(xcore.up) v(xcore.dn) v(p) v(pm) i(vr) i(vc)
 .control
 set num_threads=1
 set ok = 1
@@ -65,6 +68,7 @@ let fhigh = 1.6*flock
 set flow = "$&flow"
 set fhigh = "$&fhigh"
 echo "estimated lock $&flock Hz from R $rref ohm and C $&cref F"
+set flock = "$&flock"
 
 * EARLY AND LATE CROSSING
 foreach freq $flow $fhigh
@@ -85,7 +89,7 @@ foreach freq $flow $fhigh
   alter @vpb[pulse] = [ $&const.supply 0 0 $&const.tedge $&const.tedge $high $period ]
   alter @vpm[pulse] = [ 0 $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
   alter @vq[pulse] = [ 0 $&const.supply $quarter $&const.tedge $&const.tedge $high $period ]
-  tran 4n $tstop
+  tran 4n $tstop 0 2n
   let vmid = const.supply/2
   let t0 = -1
   meas tran t0 when v(p)=$&vmid rise=1 td=$settle
@@ -120,7 +124,92 @@ foreach freq $flow $fhigh
   end
 end
 
+* MISSED EDGES
+* First QR is held low, so every VO edge goes unpaired, then the bridge drive is held, so every QR edge does.
+* Each unpaired pulse must start at its own edge and end at the PM edge that closes its half period.
+set missed = 1
+let period = 1/$flock
+let high = period/2 - const.tedge
+let quarter = period/4
+let settle = 2.5*period
+if settle < 2u
+  let settle = 2u
+end
+let tstop = settle + 2.2*period
+set period = "$&period"
+set high = "$&high"
+set quarter = "$&quarter"
+set settle = "$&settle"
+set tstop = "$&tstop"
+alter @vpm[pulse] = [ 0 $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
+foreach case 1 2
+  if $case = 1
+    alter @vp[pulse] = [ 0 $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
+    alter @vpb[pulse] = [ $&const.supply 0 0 $&const.tedge $&const.tedge $high $period ]
+    alter @vq[pulse] = [ 0 0 $quarter $&const.tedge $&const.tedge $high $period ]
+  else
+    alter @vp[pulse] = [ 0 0 0 $&const.tedge $&const.tedge $high $period ]
+    alter @vpb[pulse] = [ $&const.supply $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
+    alter @vq[pulse] = [ 0 $&const.supply $quarter $&const.tedge $&const.tedge $high $period ]
+  end
+  tran 4n $tstop 0 2n
+  let vmid = const.supply/2
+  let tpr = -1
+  let tpf = -1
+  let tpr2 = -1
+  let ton1 = -1
+  let toff1 = -1
+  let ton2 = -1
+  let toff2 = -1
+  let other = 1
+  meas tran tpr when v(pm)=$&vmid rise=1 td=$settle
+  if tpr > 0
+    meas tran tpf when v(pm)=$&vmid fall=1 td=$&tpr
+  end
+  if tpf > 0
+    meas tran tpr2 when v(pm)=$&vmid rise=1 td=$&tpf
+  end
+  if tpr2 > 0 & tpr2 + $period/4 < $tstop
+    if $case = 1
+      meas tran ton1 when v(xcore.up)=$&vmid rise=1 td=$&tpr
+      meas tran ton2 when v(xcore.up)=$&vmid rise=1 td=$&tpf
+      let tend = tpr2 + $period/4
+      meas tran other integ v(xcore.dn) from=$&tpr to=$&tend
+    else
+      meas tran ton1 when v(xcore.dn)=$&vmid rise=1 td=$&tpr
+      meas tran ton2 when v(xcore.dn)=$&vmid rise=1 td=$&tpf
+      let tend = tpr2 + $period/4
+      meas tran other integ v(xcore.up) from=$&tpr to=$&tend
+    end
+  end
+  if ton1 > 0 & ton2 > 0
+    if $case = 1
+      meas tran toff1 when v(xcore.up)=$&vmid fall=1 td=$&ton1
+      meas tran toff2 when v(xcore.up)=$&vmid fall=1 td=$&ton2
+    else
+      meas tran toff1 when v(xcore.dn)=$&vmid fall=1 td=$&ton1
+      meas tran toff2 when v(xcore.dn)=$&vmid fall=1 td=$&ton2
+    end
+  end
+  if toff1 < 0 | toff2 < 0
+    set missed = 0
+    echo "unpaired edge case $case: a pulse or a PM edge was not found"
+  else
+    let start1 = 1e9*(ton1 - tpr)
+    let start2 = 1e9*(ton2 - tpf)
+    let end1 = 1e9*(toff1 - tpf)
+    let end2 = 1e9*(toff2 - tpr2)
+    let wother = 1e9*other/const.supply
+    echo "unpaired edge case $case: pulses start $&start1 ns and $&start2 ns after the PM edges and end $&end1 ns and $&end2 ns after the next ones, other output $&wother ns"
+    let lead = 1e9*$period/8
+    if start1 < lead | start2 < lead | end1 < 0 | end1 > 3 | end2 < 0 | end2 > 3 | wother > 1
+      set missed = 0
+    end
+  end
+end
+
 echo "polarity_ok = $ok"
+echo "missed_edge_ok = $missed"
 if $ok > 0
   echo "up_lead_rise_ns = $uprise"
   echo "up_lead_fall_ns = $upfall"

@@ -15,12 +15,19 @@ vpb pbd 0 pwl(0 {vdd/2+span/2} 2u {vdd/2+span/2} {2u+tramp} {vdd/2-span/2} {2u+2
 rp pd p 50
 rpb pbd pb 50
 
+* LATCH ARMING
+* PM is high while the ramp rises and low while it falls, as in the loop, where each crossing falls in
+* the PM half period that arms its side of the latch.
+vpm pmd 0 pwl(0 0 1u 0 {1u+200p} {vdd} {2u+tramp} {vdd} {2u+tramp+200p} 0)
+rpm pmd pm 1k
+
 * LOGIC INPUTS HELD LOW
-rpm pm 0 1k
 rqr qr 0 1k
 ren loop_en 0 1k
 
-xcore p pb pm qr loop_en vbn vint vdd 0 core
+vrefs vrefs 0 0.5
+rref vrefs vref 10k
+xcore p pb pm qr loop_en vbn vref vint vdd 0 core
 
 .option method=gear reltol=1e-4
 .save v(xcore.x) v(xcore.y) v(xcore.xdet.vo)
@@ -51,8 +58,10 @@ if tup > 0 & tdown > tup + 1u
     let vdown = 1000*(xdown - ydown)
     let offset = (vup + vdown)/2
     let hysteresis = (vup - vdown)/2
+    let hysteresis_size = abs(hysteresis)
+    echo "signed hysteresis $&hysteresis mV, positive when the rising threshold lies above the falling one"
     echo "offset_mv = $&offset"
-    echo "hysteresis_mv = $&hysteresis"
+    echo "hysteresis_mv = $&hysteresis_size"
   else
     echo "VO chatters between the switching points"
   end

@@ -40,23 +40,36 @@ xipm2 pm1 PM VDD VSS clkgen_inv
 xiq1 qbq qr1 VDD VSS clkgen_inv
 xiq2 qr1 qr2 VDD VSS clkgen_inv
 
-* The preamplifier copy is scaled to half in width and current, so its outputs reach the same levels.
-* The second stage and buffer are full copies with the same loads.
+* A rail-to-rail Q switches the last preamplifier stage fully, as the bridge does by the time the first stage
+* has gained its signal. From there the comparator, latch and buffer are full copies with the same loads.
 xmbn vbp VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbp vbp vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt tail vbp VDD VDD sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 1.5 uA
-xm1 a qr2 tail tail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2 b qr1 tail tail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm3 a a VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xm4 b b VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmbp vbp vbp VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
+xm9 c2 qr1 t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm10 d2 qr2 t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr2a c2 VSS VSS rhigh w=0.5u l=40u
+xr2b d2 VSS VSS rhigh w=0.5u l=40u
 
-xm5 c a VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm6 d b VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm7 c c VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 d c VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbuf1 d e VDD VSS clkgen_inv
+xmt3 t3 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u
+xm11 a3 c2 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12 b3 d2 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xbla a3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xblb b3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm5 c a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm6 d b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm7 c c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8 d c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkn d e kn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xkne kn PM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xkp d e kp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xkpe kp PM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xbuf1n e d VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xbuf1p e d VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbuf2 e qrb VDD VSS clkgen_inv
 xbuf3 qrb QR VDD VSS clkgen_inv
+
 * Stands in for the two PFD flip-flops that load the detector's own vob.
 xlq1 qrb ql1 VDD VSS clkgen_inv
 xlq2 qrb ql2 VDD VSS clkgen_inv

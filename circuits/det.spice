@@ -1,25 +1,61 @@
 .subckt det X Y QR PM LOOP_EN VBN UP DN VDD VSS
 
 * BIAS
+* The tails are long, because their drains move with VDD and a few percent of current change already
+* moves the crossing-to-VO delay by tens of picoseconds. Wide devices are split into fingers of at most
+* 9 um. The kit model gave a single 72 um finger only a small part of the current its W/L asks for.
 xmbn vbp VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.5 uA from the 2u/2u reference
-xmbp vbp vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbp vbp vbp VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * PREAMPLIFIER
-* The tail has under 0.1 V at 1.08 V and -40 C, so the pair is made wide to run in weak inversion with the least gate-source voltage.
-xmt tail vbp VDD VDD sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 3 uA
-xm1 a X tail tail sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; area for offset
-xm2 b Y tail tail sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xm3 a a VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4 b b VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Three resistor-loaded PMOS stages. The loads fix the swing, so no stage has to recover from a rail,
+* and their delay is set by bias currents and resistors rather than by VDD. The input common mode is
+* VDD/2, which leaves the first tail little headroom at 1.08 V, so the input pair runs in weak inversion.
+xmt1 t1 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u  ; 3 uA
+xm1 a X t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; area for offset
+xm2 b Y t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr1a a VSS VSS rhigh w=0.5u l=40u  ; 120 kohm
+xr1b b VSS VSS rhigh w=0.5u l=40u
 
-* SECOND STAGE
-xm5 c a VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the load current
-xm6 d b VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm7 c c VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 d c VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u  ; 1.5 uA
+xm9 c2 a t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm10 d2 b t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr2a c2 VSS VSS rhigh w=0.5u l=40u
+xr2b d2 VSS VSS rhigh w=0.5u l=40u
+
+* The third stage takes its inputs crossed, so the comparator keeps the polarity of two inverting stages.
+xmt4 t4 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u  ; 1.5 uA
+xm13 c3 d2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm14 d3 c2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr3a c3 VSS VSS rhigh w=0.5u l=40u
+xr3b d3 VSS VSS rhigh w=0.5u l=40u
+
+* COMPARATOR
+xmt3 t3 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u  ; 3 uA
+xm11 a3 c3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12 b3 d3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* Standing currents keep the mirrors out of cut-off between crossings.
+xbla a3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 0.12 uA
+xblb b3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm5 c a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm6 d b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm7 c c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8 d c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* LATCH
+* Only the half that drives d towards the state expected in the present PM half period is enabled, and it stays
+* off until e has moved. It speeds the edge and holds the new state but never the old one, so it adds no hysteresis.
+xkn d e kn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xkne kn PM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; rising VO, PM high
+xkp d e kp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xkpe kp PM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; falling VO, PM low
 
 * BUFFER
-xbuf1 d e VDD VSS det_inv
+* The first inverter is minimum size, because d is slewed by the comparator current alone.
+xbuf1n e d VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xbuf1p e d VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbuf2 e vob VDD VSS det_inv
 xbuf3 vob vo VDD VSS det_inv
 
