@@ -7,9 +7,9 @@ xwen en 0 cparasitic c=5f
 iib vdd ib0 2u
 rib ib0 ibias 10k
 
-* CODE 32, THEN 33 FROM 9 US
+* CODE 32, THEN 33 FROM 9.5 US
 vhi hi 0 {vdd}
-vc0 c00 0 pwl(0 0 9u 0 9.02u {vdd})
+vc0 c00 0 pwl(0 0 9.5u 0 9.52u {vdd})
 rc0 c00 c0 1k
 rc1 0 c1 1k
 rc2 0 c2 1k
@@ -17,14 +17,15 @@ rc3 0 c3 1k
 rc4 0 c4 1k
 rc5 hi c5 1k
 
-* VINT 0.4, 0.5, 0.7, 0.5 V
-vv vs 0 pwl(0 0.4 3u 0.4 3.02u 0.5 6u 0.5 6.02u 0.7 9u 0.7 9.02u 0.5)
+* VINT 0.4 V TO 4.5 US, 0.5 V AT BOTH CODES, THEN 0.7 V
+vv vs 0 pwl(0 0.4 4.5u 0.4 4.52u 0.5 11.5u 0.5 11.52u 0.7)
 rs vs vint 1k
 
 * OSCILLATOR PATH
-xgm vint c0 c1 c2 c3 c4 c5 en ibias vbn ictrl vdd 0 gm
+xgm vint c0 c1 c2 c3 c4 c5 en ibias vbn vref ictrl vdd 0 gm
 xcco ictrl en f vdd 0 cco
 xwi ictrl 0 cparasitic c=5f
+xwvref vref 0 cparasitic c=10f
 xwf f 0 cparasitic c=10f
 xfout fout f vdd 0 sg13g2_buf_1
 
@@ -34,64 +35,56 @@ xfout fout f vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(f) v(vdd)
-tran 1n 12u uic
-print v(f) > fw.txt
+tran 4n 13.5u
 meas tran vsup find v(vdd) at=1u
 let vh = vsup/2
-let ta = 0
-let tb = 0
-meas tran ta when v(f)=$&vh rise=1 td=0.8u
-meas tran tb when v(f)=$&vh rise=6 td=0.8u
-let f04 = 0
-if ta > 0.8e-6
-  if tb > ta
-    let f04 = 5/(tb - ta)
+
+* FREQUENCY OVER TWO PERIODS AT 0.4 AND 0.5 V AND THREE AT 0.7 V, AFTER EACH WINDOW SETTLES
+* The step from 0.4 V to 0.5 V takes up to 3.5 us to settle at the fast corner at -40 C, because
+* the unit mirror gate is slow at the floor current. A window whose edges are missing keeps its frequency at zero.
+let fwin = 0*vector(4)
+let start = vector(4)
+let start[0] = 0.3e-6
+let start[1] = 8e-6
+let start[2] = 10e-6
+let start[3] = 12e-6
+let stop = vector(4)
+let stop[0] = 4.5e-6
+let stop[1] = 9.5e-6
+let stop[2] = 11.5e-6
+let stop[3] = 13.5e-6
+let periods = vector(4)
+let periods[0] = 2
+let periods[1] = 2
+let periods[2] = 2
+let periods[3] = 3
+let k = 0
+while k < 4
+  let ta = 0
+  let tb = 0
+  let t0 = start[k]
+  meas tran ta when v(f)=$&vh rise=1 td=$&t0
+  let last = periods[k] + 1
+  meas tran tb when v(f)=$&vh rise=$&last td=$&t0
+  if ta > start[k] and tb > ta and tb < stop[k]
+    let fwin[k] = periods[k]/(tb - ta)
   end
+  let k = k + 1
 end
 
-let ta = 0
-let tb = 0
-meas tran ta when v(f)=$&vh rise=1 td=3.8u
-meas tran tb when v(f)=$&vh rise=6 td=3.8u
-let f05 = 0
-if ta > 3.8e-6
-  if tb > ta
-    let f05 = 5/(tb - ta)
-  end
-end
-
-let ta = 0
-let tb = 0
-meas tran ta when v(f)=$&vh rise=1 td=6.8u
-meas tran tb when v(f)=$&vh rise=6 td=6.8u
-let f07 = 0
-if ta > 6.8e-6
-  if tb > ta
-    let f07 = 5/(tb - ta)
-  end
-end
-
-let ta = 0
-let tb = 0
-meas tran ta when v(f)=$&vh rise=1 td=9.8u
-meas tran tb when v(f)=$&vh rise=6 td=9.8u
-let f05b = 0
-if ta > 9.8e-6
-  if tb > ta
-    let f05b = 5/(tb - ta)
-  end
-end
-
-* PRINT ONLY WITH ALL FOUR WINDOWS MEASURED
-if f04 > 0 and f05 > 0 and f07 > 0 and f05b > 0
-  let ratio_low = f04/f05
-  let ratio_high = f07/f05
-  let step_pct = 100*(f05b - f05)/f05
-  let f_mhz = f05/1e6
+if fwin[0] > 0 and fwin[1] > 0 and fwin[2] > 0 and fwin[3] > 0
+  let ratio_low = fwin[0]/fwin[1]
+  let ratio_high = fwin[3]/fwin[2]
+  let step_pct = 100*(fwin[2] - fwin[1])/fwin[1]
+  let f_mhz = fwin[1]/1e6
+  let f_low_mhz = fwin[0]/1e6
+  let f_high_mhz = fwin[3]/1e6
   echo "ratio_low = $&ratio_low"
   echo "ratio_high = $&ratio_high"
   echo "step_pct = $&step_pct"
   echo "f_mhz = $&f_mhz"
+  echo "f_low_mhz = $&f_low_mhz"
+  echo "f_high_mhz = $&f_high_mhz"
 else
   echo "tuning: a frequency window was not measured"
 end

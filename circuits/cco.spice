@@ -29,34 +29,38 @@ xholda a0 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1
 xholdb b0 EN rail rail sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * OUTPUT COMPARATOR
-* A PMOS pair reads the two ring halves, which swing only up to the rail voltage. Its tail is
-* a copy of the control current, so the comparator speeds up with the ring. It replaces a
-* cross-coupled PMOS level shifter, which did not flip with the ring rail at 0.41 V.
+* The ring halves swing only up to the rail, so a PMOS pair reads them and its two branch currents
+* are mirrored into one output that swings from VSS to VDD. A plain five-transistor comparator
+* stopped below 0.6 V at the fast corner at 125 C and never crossed the buffer threshold.
 xct ctail ICTRL VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xca da a8 ctail ctail sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xcb db b8 ctail ctail sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xcma da da VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xcmb db da VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xcoff db enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcda da da VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcdb db db VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcna pa da VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcpa pa pa VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcpo dc pa VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcno dc db VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcoff dc enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * OUTPUT BUFFER
-xo1p sc db VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xo1n sc db VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xo1p sc dc VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xo1n sc dc VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xo2p F sc VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xo2n F sc VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends cco
 
 .subckt ccostage ina inb outa outb rail VSS
 * INVERTERS
-xpa outa ina rail rail sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xna outa ina VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpb outb inb rail rail sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnb outb inb VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* The NMOS are narrow and long. With NMOS as wide as the PMOS, their leakage held every ring
+* node low at a 0.13 V rail at the fast corner at 125 C, and the ring needed 0.8 uA to start.
+xpa outa ina rail rail sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xna outa ina VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xpb outb inb rail rail sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnb outb inb VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * COUPLING
-* Weak cross-coupled inverters keep the two halves complementary.
-xka outa outb rail rail sg13_lv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xla outa outb VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xkb outb outa rail rail sg13_lv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xlb outb outa VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* Weak cross-coupled PMOS keep the two halves complementary.
+xka outa outb rail rail sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xkb outb outa rail rail sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends ccostage

@@ -1,4 +1,4 @@
-.subckt gm VINT C0 C1 C2 C3 C4 C5 EN IBIAS VBN ICTRL VDD VSS
+.subckt gm VINT C0 C1 C2 C3 C4 C5 EN IBIAS VBN VREF ICTRL VDD VSS
 
 * BIAS REFERENCE
 xref IBIAS VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -10,48 +10,65 @@ xoff VBN enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 * The host current is sunk at power-down, so the IBIAS pin stays near VSS instead of rising to the source's compliance.
 xsink IBIAS enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* PMOS BIAS, 1 uA
-xnb vbp VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpb vbp vbp VDD VDD sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* PMOS BIAS
+* xnb is twice as long as xref. Its current follows the process less than a 1:1 copy, whose
+* higher drain voltage put VREF at 0.64 V at the fast corner at 125 C.
+xnb vbp VBN VSS VSS sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpb1 vbp vbp pb1 VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpb2 pb1 vbp VDD VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* THRESHOLD REPLICA
-* The replica draws VGS/R from a fixed current, and its remainder is subtracted from the input branch,
-* to leave I = (VINT - R*Ix)/R. With R*Ix about 0.37 V, below the input device's VGS, the replica diode
-* is nearly off, so the threshold does not cancel yet and the output stays close to (VINT - VGS)/R.
-xpx gr vbp VDD VDD sg13_lv_pmos w=2.5u l=4u as=0.75p ad=0.75p ps=5.6u pd=5.6u
-xrr gr VSS VSS rppd w=0.5u l=568u
-xnr gr gr VSS VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* The cascode holds the copy near the diode's own drain voltage to avoid a DIBL error of about 30 %.
-xnr2 cr gr VSS VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnc dr VBN cr VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xpr dr dr VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xps dfine dr VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* PRESET REFERENCE
+* About 1.4 uA into 365 kohm of rppd gives 0.50 V at typical.
+xpref1 sr vbp pr1 VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpref2 pr1 vbp VDD VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpren VREF enb sr VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrref VREF VSS VSS rppd w=0.5u l=720u
 
-* INPUT BRANCH
-xn1 dfine VINT s1 VSS sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xen1 s1 EN s2 VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xr1 s2 VSS VSS rppd w=0.5u l=568u
-xpd dfine dfine VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* PAIR
+* The VREF side is five times wider and has five times the tail, so at VINT = VREF the output
+* branch carries a sixth of the whole tail at every corner. It reaches the whole tail about
+* 0.25 V above VREF, and it is off 0.1 V below.
+xta sa VBN VSS VSS sg13_lv_nmos w=0.6u l=4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtb sb VBN VSS VSS sg13_lv_nmos w=3u l=4u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xma dp VINT sa VSS sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb1 VDD VREF sb VSS sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb2 VDD VREF sb VSS sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb3 VDD VREF sb VSS sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb4 VDD VREF sb VSS sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb5 VDD VREF sb VSS sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrd sa sb VSS rppd w=0.5u l=60u
+xpd dp dp VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * UNIT MIRROR
-xpo vu dfine VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnu vu vu VSS VSS sg13_lv_nmos w=1u l=2u m=12 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpo vu dp VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnu vu vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=16 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xuoff vu enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * CODE MIRROR
 * Thirty-two fixed units plus the code keep one step between 1/95 and 1/32 of the current.
-xm0 ICTRL EN t0 VSS sg13_lv_nmos w=1u l=0.13u m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu0 t0 vu VSS VSS sg13_lv_nmos w=1u l=2u m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xs1 ICTRL C0 t1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu1 t1 vu VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xs2 ICTRL C1 t2 VSS sg13_lv_nmos w=1u l=0.13u m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu2 t2 vu VSS VSS sg13_lv_nmos w=1u l=2u m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xs3 ICTRL C2 t3 VSS sg13_lv_nmos w=1u l=0.13u m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu3 t3 vu VSS VSS sg13_lv_nmos w=1u l=2u m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xs4 ICTRL C3 t4 VSS sg13_lv_nmos w=1u l=0.13u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu4 t4 vu VSS VSS sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xs5 ICTRL C4 t5 VSS sg13_lv_nmos w=1u l=0.13u m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu5 t5 vu VSS VSS sg13_lv_nmos w=1u l=2u m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xs6 ICTRL C5 t6 VSS sg13_lv_nmos w=1u l=0.13u m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu6 t6 vu VSS VSS sg13_lv_nmos w=1u l=2u m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The code switches are long and narrow. At the fast corner at 125 C the units run at a VGS
+* of about 0.09 V, and 1u/0.5u switches leaked as much as the units carried, so code 0 gave
+* two thirds of the current of code 63.
+xm0 ICTRL EN t0 VSS sg13_lv_nmos w=1u l=0.5u m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xu0 t0 vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=32 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xs1 ICTRL C0 t1 VSS sg13_lv_nmos w=0.3u l=4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xu1 t1 vu VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xs2 ICTRL C1 t2 VSS sg13_lv_nmos w=0.3u l=4u m=2 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xu2 t2 vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=2 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xs3 ICTRL C2 t3 VSS sg13_lv_nmos w=0.3u l=4u m=4 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xu3 t3 vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=4 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xs4 ICTRL C3 t4 VSS sg13_lv_nmos w=0.3u l=4u m=8 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xu4 t4 vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=8 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xs5 ICTRL C4 t5 VSS sg13_lv_nmos w=0.3u l=4u m=16 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xu5 t5 vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=16 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xs6 ICTRL C5 t6 VSS sg13_lv_nmos w=0.3u l=4u m=32 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xu6 t6 vu VSS VSS sg13_lv_nmos w=0.5u l=8u m=32 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* FLOOR
+* The floor is drawn at ICTRL, after the code mirror, so the ring starts at once at VINT = 0 V.
+* Taken at the unit mirror it had to charge the mirror gates with about 70 nA and took over 10 us.
+xfl1 ICTRL VBN fl1 VSS sg13_lv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfl2 fl1 VBN fl2 VSS sg13_lv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfl3 fl2 VBN fl3 VSS sg13_lv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfl4 fl3 VBN VSS VSS sg13_lv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends gm
