@@ -29,12 +29,16 @@ rsi si vinti 1k
 rsu su vintu 1k
 rsd sd vintd 1k
 
+* PRESET REFERENCE
+vrefs vrefs 0 0.5
+rref vrefs vref 10k
+
 * IDLE: PFDS RELEASED, NO EDGE
-xidle lo hi pm lo le vbn vinti vdd 0 core
+xidle lo hi pm lo le vbn vref vinti vdd 0 core
 * UP: P RISES WITH QR LOW
-xup st stb pm lo le vbn vintu vdd 0 core
+xup st stb pm lo le vbn vref vintu vdd 0 core
 * DN: P STAYS LOW, QR RISES
-xdn lo hi pm st le vbn vintd vdd 0 core
+xdn lo hi pm st le vbn vref vintd vdd 0 core
 
 .option method=gear reltol=1e-4
 

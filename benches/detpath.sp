@@ -15,7 +15,9 @@ ren end en 1k
 rloop en loop_en 1k
 
 xclkgen f en vbn p pb pm qr vdd 0 clkgen
-xcore p pb pm qr loop_en vbn vint vdd 0 core
+vrefs vrefs 0 0.5
+rref vrefs vref 10k
+xcore p pb pm qr loop_en vbn vref vint vdd 0 core
 
 * INTEGRATOR HOLD
 * The loop is open here, so VINT is held near mid-range through 100 kohm to keep the pump out of its rails.

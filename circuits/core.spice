@@ -1,7 +1,7 @@
-.subckt core P PB PM QR LOOP_EN VBN VINT VDD VSS
+.subckt core P PB PM QR LOOP_EN VBN VREF VINT VDD VSS
 xppf P PB X Y VSS ppf
 xdet X Y QR PM LOOP_EN VBN UP DN VDD VSS det
-xcp UP DN LOOP_EN VBN VINT VDD VSS cp
+xcp UP DN LOOP_EN VBN VREF VINT VDD VSS cp
 
 * ESTIMATED WIRE LOADS
 xwx X VSS cparasitic c=6f

@@ -1,17 +1,19 @@
-.subckt cp UP DN LOOP_EN VBN VINT VDD VSS
+.subckt cp UP DN LOOP_EN VBN VREF VINT VDD VSS
 
 * LOGIC
 xiup upb UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xiun upb UP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xidp dnb DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xidn dnb DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xilp lenb LOOP_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xiln lenb LOOP_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * PMOS BIAS
 * The sink is a copy of this branch, so up and down currents share one NMOS ratio.
-xnb cb VBN VSS VSS sg13_lv_nmos w=3.25u l=4u as=0.98p ad=0.98p ps=7.1u pd=7.1u
-xnbc vbp vcn cb VSS sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xpb pbd vbp VDD VDD sg13_lv_pmos w=8u l=4u as=2.4p ad=2.4p ps=17.6u pd=17.6u
-xpbc vbp vcp pbd VDD sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=17.6u pd=17.6u
+xnb cb VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; a quarter of the 2 uA reference
+xnbc vbp vcn cb VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpb pbd vbp VDD VDD sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; narrow, so its VSG keeps the cascode saturated when hot
+xpbc vbp vcp pbd VDD sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * CASCODE BIAS
 * The weak diodes set about 0.12 V across each mirror, enough for weak inversion at both ends of VINT.
@@ -21,23 +23,50 @@ xncb vcn vcn VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xnpb vcp VBN VSS VSS sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xppb vcp vcp VDD VDD sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* PUMP
-* Long, wide mirrors sit in weak inversion, so each side keeps its current with under 0.15 V across it.
-xpu cu vbp VDD VDD sg13_lv_pmos w=8u l=4u as=2.4p ad=2.4p ps=17.6u pd=17.6u
-xpuc su vcp cu VDD sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=17.6u pd=17.6u
-xsu VINT upb su VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsd VINT DN sd VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xndc sd vcn cd VSS sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnd cd VBN VSS VSS sg13_lv_nmos w=3.25u l=4u as=0.98p ad=0.98p ps=7.1u pd=7.1u
+* UP SOURCE
+xpu cu vbp VDD VDD sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpuc su vcp cu VDD sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; small drain, because the follower offset times this node charges VINT at each UP pulse
+
+* DN SINK
+xnd cd VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xndc sd vcn cd VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; narrow, so the sink stays saturated down to VINT = 0.4 V when hot
+
+* STEERING
+* Each current runs all the time and is only steered, so its cascode drain never leaves VINT by more
+* than the follower's error and dumps no stored charge at turn-on.
+xsu VINT upb su VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xsui idle UP su VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xsd VINT DN sd VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xsdi idle dnb sd VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* IDLE FOLLOWER
+* A single-stage amplifier in unity gain holds the idle branch at VINT. While the loop is open its input
+* is VREF and it drives VINT through the preset switch, so it also sets the preset.
+xft ft VBN VSS VSS sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 1 uA, twice the largest load step
+xfa fa fin ft VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xfb idle idle ft VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* The loads are cascoded so both mirror halves keep one drain voltage. Without it the offset
+* followed VDD by about 40 mV/V, and the UP cascode's drain carried that into VINT at each pulse.
+xfca fa vcp fsa VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xfcb idle vcp fsb VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xfla fsa fa VDD VDD sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xflb fsb fa VDD VDD sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xfc idle VSS cap_cmim w=10u l=10u  ; dominant pole, 0.15 pF
+
+* FOLLOWER INPUT
+xmln fin LOOP_EN VINT VSS sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmlp fin lenb VINT VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmrn fin lenb VREF VSS sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmrp fin LOOP_EN VREF VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* PRESET SWITCH
+* Long channels, because while the loop runs the follower's load error sits across this switch and
+* a short one leaked 1 % of the pump current at 125 C.
+xtgn VINT lenb idle VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtgp VINT LOOP_EN idle VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * INTEGRATOR
-xcint VINT VSS cap_cmim w=36u l=36u
-
-* PRESET REFERENCE
-* 2 uA into 250 kohm of rppd gives 0.50 V. It runs only while the loop is open.
-xpr sr vbp VDD VDD sg13_lv_pmos w=8u l=4u as=2.4p ad=2.4p ps=17.6u pd=17.6u
-xpre vref LOOP_EN sr VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xrref vref VSS VSS rppd w=0.5u l=473u
-xtgn VINT lenb vref VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtgp VINT LOOP_EN vref VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* I_CP/C_INT of 0.1 V/us keeps the per-update gain at or below 0.1 at the fast corner hot.
+xcint1 VINT VSS cap_cmim w=40u l=40u
+xcint2 VINT VSS cap_cmim w=40u l=40u
 .ends cp

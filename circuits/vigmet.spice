@@ -11,10 +11,10 @@ xbufloop LOOP_EN LOOP_EN_L VDD VSS sg13g2_buf_1
 xbufready READY READY_L VDD VSS sg13g2_buf_1
 
 * LOOP
-xgm VINT C0 C1 C2 C3 C4 C5 EN IBIAS VBN ICTRL VDD VSS gm
+xgm VINT C0 C1 C2 C3 C4 C5 EN IBIAS VBN VREF ICTRL VDD VSS gm
 xcco ICTRL EN F VDD VSS cco
 xclkgen F EN VBN P PB PM QR VDD VSS clkgen
-xcore P PB PM QR LOOP_EN VBN VINT VDD VSS core
+xcore P PB PM QR LOOP_EN VBN VREF VINT VDD VSS core
 xbuffout FOUT F VDD VSS sg13g2_buf_2
 
 * ESTIMATED WIRE LOADS
@@ -25,6 +25,7 @@ xwqr QR VSS cparasitic c=5f
 xwf F VSS cparasitic c=6f
 xwictrl ICTRL VSS cparasitic c=4f
 xwvbn VBN VSS cparasitic c=10f
+xwvref VREF VSS cparasitic c=10f
 xwloop LOOP_EN VSS cparasitic c=5f
 xwc0 C0 VSS cparasitic c=3f
 xwc1 C1 VSS cparasitic c=3f
