@@ -1,0 +1,191 @@
+import os
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = ("model/vigmet_loop.sv", "model/vigmet_loop_tb.sv", "rtl/search.sv")
+
+F_PER_DRIVE = 4         # clkgen divides F by four
+LOCK_BAND = 0.001       # drive period within 0.1 % of its final value
+TAIL = 1000.0           # ns, end of the run that sets the final value
+MIN_STEP = 0.01         # V, smallest VINT step an overshoot share is taken on
+
+
+class MeasureError(Exception):
+    pass
+
+
+# MODEL RUNS
+def compile_model(folder):
+    binary = os.path.join(folder, "loop.vvp")
+    sources = [os.path.join(ROOT, name) for name in SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed:\n{result.stderr}")
+    return binary
+
+
+def run_model(binary, params, record, stop_us, **settings):
+    arguments = ["vvp", "-n", binary, f"+params={params}", f"+record={record}", f"+stop_us={stop_us}"]
+    arguments += [f"+{name}={value}" for name, value in settings.items()]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
+        raise MeasureError(f"model run failed ({' '.join(arguments[3:])}):\n{result.stdout}{result.stderr}")
+    return read_record(record)
+
+
+# RECORD
+def read_record(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not lines or not lines[0].startswith("# time_ns kind value"):
+        raise MeasureError(f"{path} is not a model record")
+
+    edges, samples, enables, closes = [], [], [], []
+    end = None
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            time = float(fields[0])
+            kind = fields[1]
+            if kind in ("f", "v"):
+                value = float(fields[2])
+                samples.append((time, value))
+                if kind == "f":
+                    edges.append(time)
+            elif kind == "en":
+                enables.append((time, int(fields[2])))
+            elif kind == "loop_en":
+                closes.append((time, int(fields[2]), int(fields[3])))
+            elif kind == "step":
+                pass
+            elif kind == "end":
+                end = time
+            else:
+                raise ValueError(kind)
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path} line {number}: cannot read '{line}'")
+    if end is None:
+        raise MeasureError(f"{path} has no end line, so the run did not finish")
+
+    record = {
+        "edges": np.array(edges),
+        "samples": np.array(samples).reshape(-1, 2),
+        "enables": enables,
+        "closes": closes,
+        "end": end,
+    }
+    if len(record["edges"]) and np.any(np.diff(record["edges"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return record
+
+
+def last_rise(events, before=None):
+    times = [event[0] for event in events if event[1] == 1 and (before is None or event[0] <= before)]
+    return times[-1] if times else None
+
+
+# MEASUREMENTS
+def drive_periods(edges):
+    """Drive period ending at each F rising edge, in ns, over four F periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) <= F_PER_DRIVE:
+        raise MeasureError(f"too few F edges for a drive period: {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("F edges are not in time order")
+    return edges[F_PER_DRIVE:], edges[F_PER_DRIVE:] - edges[:-F_PER_DRIVE]
+
+
+def final_period(times, periods, end, tail=TAIL, band=LOCK_BAND):
+    """Mean drive period over the tail, or None when the tail is not settled."""
+    inside = times >= end - tail
+    if np.count_nonzero(inside) < 2 or times[-1] < end - 2 * float(np.max(periods)):
+        return None
+    final = float(np.mean(periods[inside]))
+    if np.max(np.abs(periods[inside] - final)) > band * final:
+        return None
+    return final
+
+
+def lock_time(times, periods, start, closed, end, tail=TAIL, band=LOCK_BAND):
+    """Time from start to the edge after which every drive period stays within the
+    band around its final value, not earlier than the loop closing; None when the
+    run does not settle."""
+    times = np.asarray(times, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if times.shape != periods.shape or times.size == 0:
+        raise MeasureError("drive periods and their times do not match")
+    final = final_period(times, periods, end, tail, band)
+    if final is None:
+        return None, None
+    outside = np.nonzero(np.abs(periods - final) > band * final)[0]
+    settled = times[outside[-1] + 1] if len(outside) else times[0]
+    return max(settled, closed) - start, final
+
+
+def overshoot(samples, closed, final, periods_edges, min_step=MIN_STEP):
+    """VINT overshoot past its final value after the loop closes, in percent of the
+    step from its value at closing (at least min_step), with VINT averaged over each
+    drive period so that pump ripple does not count."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != 2 or len(samples) < 2:
+        raise MeasureError("no VINT samples")
+    time, vint = samples[:, 0], samples[:, 1]
+    start = float(np.interp(closed, time, vint))
+    step = final - start
+    grid = np.asarray(periods_edges, dtype=float)
+    grid = grid[grid > closed][::F_PER_DRIVE]
+    if len(grid) < 2:
+        raise MeasureError("no whole drive period after the loop closes")
+    averages = []
+    for a, b in zip(grid[:-1], grid[1:]):
+        points = np.linspace(a, b, 33)
+        averages.append(np.trapezoid(np.interp(points, time, vint), points) / (b - a))
+    averages = np.array(averages)
+    excess = (averages.max() - final) if step >= 0 else (final - averages.min())
+    return 100.0 * max(excess, 0.0) / max(abs(step), min_step)
+
+
+def final_vint(samples, end, tail=TAIL):
+    samples = np.asarray(samples, dtype=float)
+    inside = samples[:, 0] >= end - tail
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no VINT samples in the tail of the run")
+    return float(np.mean(samples[inside, 1]))
+
+
+def lock_figures(record, vint_range=(0.0, float("inf"))):
+    """Lock time from EN, locked drive period, final VINT and overshoot of one run.
+    A settled period with VINT outside vint_range, where the tuning curve is held
+    at its end point, is no lock."""
+    enable = last_rise(record["enables"])
+    closed = last_rise(record["closes"])
+    if enable is None:
+        raise MeasureError("EN never rises")
+    if closed is None:
+        return {"locked": 0}
+    closed = max(closed, enable)
+    edges = record["edges"]
+    edges = edges[edges > enable]
+    if len(edges) <= F_PER_DRIVE:
+        return {"locked": 0}                # the ring stopped or never started
+    times, periods = drive_periods(edges)
+    elapsed, final = lock_time(times, periods, enable, closed, record["end"])
+    if elapsed is None:
+        return {"locked": 0}
+    vint = final_vint(record["samples"], record["end"])
+    if not vint_range[0] <= vint <= vint_range[1]:
+        return {"locked": 0}
+    return {
+        "locked": 1,
+        "lock_time_us": elapsed / 1000.0,
+        "period_ns": final / F_PER_DRIVE,
+        "vint_lock_v": vint,
+        "overshoot_pct": overshoot(record["samples"], closed, vint, edges),
+        "code": [event[2] for event in record["closes"] if event[1] == 1][-1],
+    }

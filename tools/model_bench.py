@@ -1,0 +1,757 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import loopmodel  # noqa: E402
+from loopmodel import MeasureError  # noqa: E402
+
+SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
+TEMP_ENDS = (-40.0, 125.0)
+SEARCH_CODES = (63, 32, 0)                       # highest first, so that the ring starts
+# VINT points of the tuning curve, run down from the top so that the ring runs as far
+# as it can, then up again to find where a stopped ring starts
+SWEEP_DOWN = (0.85, 0.7, 0.55, 0.45, 0.35, 0.0)
+SWEEP_UP = (0.45, 0.55)
+SWEEP_SHORT = (0.85, 0.65, 0.45)
+PUMP_POINTS = (0.15, 0.4, 0.55, 0.7)            # V, VINT points of the pump currents
+WINDOW = 0.4                                     # us, one tuning point
+RELEASE_PHASES = 8
+RETRY_OPTIONS = ("", ".option maxord=1", ".option method=trap", ".option reltol=1e-4 maxord=1")
+STOP_MAIN = 40.0                                 # us, the specification's lock time
+
+
+class BenchError(Exception):
+    pass
+
+
+# ENVIRONMENT
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    setting = {name: os.environ[name] for name in names}
+    setting["vdd"] = float(setting["SIGNOFF_VDD"])
+    setting["temp"] = float(setting["SIGNOFF_TEMP"])
+    with open(setting["SIGNOFF_HEADER"]) as handle:
+        setting["header"] = handle.read()
+    for pattern in (r"^\.temp\s", r"^\.param\s+vdd\s*="):
+        if not re.search(pattern, setting["header"], re.MULTILINE):
+            raise BenchError(f"the header has no line matching '{pattern}'")
+    return setting
+
+
+def header_at(setting, temp, vdd):
+    text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", setting["header"], flags=re.MULTILINE)
+    return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
+
+
+def write_spiceinit(folder, pdk_root):
+    osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {os.path.join(osdi, name)}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# NGSPICE
+def simulate(setting, name, title, body, temp, vdd, columns):
+    """Runs one deck in SIGNOFF_DIR and returns its wrdata columns by name."""
+    folder = setting["SIGNOFF_DIR"]
+    header = os.path.join(folder, f"{name}.header.spice")
+    with open(header, "w") as handle:
+        handle.write(header_at(setting, temp, vdd))
+    data = f"{name}.dat"
+    deck = "\n".join([
+        title,
+        f".include {header}",
+        f".include {setting['SIGNOFF_NETLIST']}",
+        body.replace("{data}", data).replace("{columns}", " ".join(columns)),
+        ".end",
+        "",
+    ])
+    # PSP103 has no Newton limiting, so a run can stop with "timestep too small" at
+    # one set of options and pass at another. Each retry adds the next option set.
+    for attempt, options in enumerate(RETRY_OPTIONS):
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck.replace("\n.control\n", f"\n{options}\n.control\n", 1) if options else deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"model: {name} took {after.ru_utime - before.ru_utime:.1f} CPU s"
+              + (f" with '{options}'" if options else ""), file=sys.stderr)
+        with open(os.path.join(folder, f"{name}.log")) as handle:
+            text = handle.read()
+        stopped = "timestep too small" in text.lower()
+        if not stopped or attempt == len(RETRY_OPTIONS) - 1:
+            break
+    problems = [line for line in text.splitlines()
+                if re.search(r"^error|\serror:|timestep too small|simulation interrupted|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or problems:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
+    try:
+        table = np.loadtxt(os.path.join(folder, data), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{name}: cannot read {data}: {error}")
+    if table.shape[1] != 2 * len(columns) or len(table) < 10 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{name}: {data} does not hold {len(columns)} finite columns")
+    run = {"time": table[:, 0]}
+    for index, column in enumerate(columns):
+        run[column] = table[:, 2 * index + 1]
+    return run
+
+
+def crossings(time, value, level, rising):
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}u {v:.6g}" for t, v in points) + ")"
+
+
+def held(levels, hold, edge=0.02):
+    holds = hold if isinstance(hold, (list, tuple)) else [hold] * len(levels)
+    points, start = [], 0.0
+    for index, (level, length) in enumerate(zip(levels, holds)):
+        points.append((start + (edge if index else 0.0), level))
+        start += length
+        points.append((start, level))
+    return points
+
+
+# TUNING CURVE OF GM AND CCO
+DIVIDER = """
+* CLKGEN ON THE RING, BRIDGE AS ITS LOAD
+xclk f en vbn p pb pm qr vdd 0 clkgen
+xppf p pb x y 0 ppf
+xwp p 0 cparasitic c=12f
+xwpb pb 0 cparasitic c=12f
+"""
+
+def tuning(setting, name, windows, temp, vdd, divider=False, preset=False):
+    """F at each (code, VINT) window, 0 where the ring does not run. With the divider,
+    clkgen is driven by the ring itself and loaded with the bridge, and the F edges
+    in each P period are counted."""
+    # EN rises after the operating point, so the ring starts from its reset state as
+    # it does at power-up, in a first window that is not judged. Low points run slowly
+    # and get a longer window.
+    windows = [windows[0]] + list(windows)
+    holds = [2 * WINDOW if v < 0.25 or index == 0 else WINDOW for index, (_, v) in enumerate(windows)]
+    starts = np.concatenate([[0.0], np.cumsum(holds)])
+    stop = float(starts[-1])
+    vint = pwl(held([v for _, v in windows], holds))
+    bits = []
+    for bit in range(6):
+        levels = [vdd * ((code >> bit) & 1) for code, _ in windows]
+        bits.append(f"vc{bit} c{bit}s 0 {pwl(held(levels, holds))}\nrc{bit} c{bit}s c{bit} 1k")
+    body = f"""
+* SUPPLY AND BIAS
+vdd vdd 0 {{vdd}}
+ven ens 0 pwl(0 0 0.1u 0 0.102u {{vdd}})
+ren ens en 1k
+iib vdd ibs 2u
+rib ibs ibias 10k
+
+* CODE AND VINT
+{chr(10).join(bits)}
+{{vint_lines}}
+
+* GM AND CCO WITH THEIR LOADS
+xgm vint c0 c1 c2 c3 c4 c5 en ibias vbn vref ictrl vdd 0 gm
+xcco ictrl en f vdd 0 cco
+xwi ictrl 0 cparasitic c=5f
+xwf f 0 cparasitic c=10f
+xwr vref 0 cparasitic c=50f
+xfout fout f vdd 0 sg13g2_buf_1
+{{divider_lines}}.option reltol=1e-4
+.control
+set num_threads=1
+save v(f) v(vref){{divider_save}}
+tran 1n {stop:g}u
+wrdata {{data}} {{columns}}
+.endc
+"""
+    # at the preset VINT is tied to the gm's own reference, as the pump's follower holds it
+    vint_lines = "rv vref vint 1k" if preset else f"vv vs 0 {vint}\nrv vs vint 1k"
+    body = body.replace("{vint_lines}", vint_lines)
+    columns = ["v(f)", "v(vref)"] + (["v(p)"] if divider else [])
+    body = body.replace("{divider_save}", " v(p)" if divider else "").replace("{divider_lines}", DIVIDER if divider else "")
+    run = simulate(setting, name, "tuning curve of gm and cco", body, temp, vdd, columns)
+    time = run["time"] * 1e6
+    edges = crossings(time, run["v(f)"], vdd / 2, True)
+    results = []
+    for index, (code, v) in enumerate(windows):
+        start, end = starts[index] + 0.25 * holds[index], starts[index + 1]
+        inside = edges[(edges > start) & (edges <= end)]
+        if index == 0:
+            continue
+        # Fewer than two edges in the judged part means below about 2 MHz, which is
+        # taken as a stopped ring.
+        f_mhz = (len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 2 else 0.0
+        results.append((code, v, f_mhz))
+    inside = (time > starts[1] + 0.5 * holds[1]) & (time <= starts[2])
+    vref = float(np.mean(run["v(vref)"][inside]))
+    if preset:
+        results = [(code, vref, f_mhz) for code, _, f_mhz in results]
+    if not divider:
+        return results, vref
+    # F edges in every P period after the start window, each of which must be four
+    marks = crossings(time, run["v(p)"], vdd / 2, True)
+    marks = marks[marks > starts[1]]
+    counts = [int(np.count_nonzero((edges > a + 0.001) & (edges <= b + 0.001))) for a, b in zip(marks[:-1], marks[1:])]
+    return results, vref, counts
+
+
+# PUMP
+def pump(setting, vref, temp, vdd):
+    """UP and DN currents over VINT, charge per pulse beyond current times width,
+    C_INT and the preset settling, from two pump instances."""
+    hold = 0.2
+    levels = []
+    for v in PUMP_POINTS:
+        levels += [v, v, v]
+    up_levels = [vdd if k % 3 == 1 else 0.0 for k in range(len(levels))]
+    dn_levels = [vdd if k % 3 == 2 else 0.0 for k in range(len(levels))]
+    stop_held = hold * len(levels)
+    pulse_start = stop_held + 0.2
+    pulses = 6
+    width, period = 0.010, 0.1
+    up_pulse = []
+    dn_pulse = []
+    for k in range(pulses):
+        t0 = pulse_start + k * period
+        up_pulse += [(t0, 0.0), (t0 + 0.0002, vdd), (t0 + width, vdd), (t0 + width + 0.0002, 0.0)]
+        t1 = pulse_start + pulses * period + 0.2 + k * period
+        dn_pulse += [(t1, 0.0), (t1 + 0.0002, vdd), (t1 + width, vdd), (t1 + width + 0.0002, 0.0)]
+    rest = [(stop_held + 0.002, 0.0)]
+    up_points = held(up_levels, hold) + rest + up_pulse
+    dn_points = held(dn_levels, hold) + rest + dn_pulse
+    stop = pulse_start + 2 * pulses * period + 0.3
+    hold_level = PUMP_POINTS[2]
+    vint_points = held(levels, hold) + [(stop_held + 0.02, hold_level), (stop, hold_level)]
+    free_up = [(0.0, 0.0), (2.9, 0.0), (2.902, vdd), (3.9, vdd), (3.902, 0.0), (max(stop, 4.0), 0.0)]
+    stop = max(stop, 4.0)
+    body = f"""
+* SUPPLY AND BIAS
+vdd vdd 0 {{vdd}}
+iib vdd vbn 2u
+xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vref vrefs 0 {vref:.6g}
+rref vrefs vref 10k
+
+* PFD OUTPUTS THROUGH KIT BUFFERS
+vup ups 0 {pwl(up_points)}
+xbup up ups vdd 0 sg13g2_buf_1
+vdn dns 0 {pwl(dn_points)}
+xbdn dn dns vdd 0 sg13g2_buf_1
+vle les 0 pwl(0 0 0.05u 0 0.07u {{vdd}})
+rle les le 1k
+vlo los 0 0
+xblo lo los vdd 0 sg13g2_buf_1
+vfup fups 0 {pwl(free_up)}
+xbfup fup fups vdd 0 sg13g2_buf_1
+vfle fles 0 pwl(0 0 2.8u 0 2.82u {{vdd}})
+rfle fles fle 1k
+
+* HELD PUMP AND FREE PUMP
+vvint vs 0 {pwl(vint_points)}
+xpump up dn le vbn vref vs vdd 0 cp
+xfree fup lo fle vbn vref vfree vdd 0 cp
+xwv vfree 0 cparasitic c=5f
+.ic v(vfree)=0
+.control
+set num_threads=1
+save i(vvint) v(up) v(dn) v(vfree)
+tran 2n {stop:g}u
+wrdata {{data}} {{columns}}
+.endc
+"""
+    run = simulate(setting, "pump", "pump currents, charge per pulse, integrator and preset", body, temp, vdd,
+                   ["i(vvint)", "v(up)", "v(dn)", "v(vfree)"])
+    time = run["time"] * 1e6
+    current = run["i(vvint)"] * 1e6         # uA from the pump into the held VINT
+
+    def mean(a, b):
+        inside = (time >= a) & (time <= b)
+        if np.count_nonzero(inside) < 3:
+            raise BenchError(f"pump: no samples from {a} to {b} us")
+        return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    table = []
+    for index, v in enumerate(PUMP_POINTS):
+        windows = [((3 * index + k) * hold + 0.5 * hold, (3 * index + k + 1) * hold - 0.01) for k in range(3)]
+        idle, up_on, dn_on = (mean(a, b) for a, b in windows)
+        i_up, i_dn = up_on - idle, idle - dn_on
+        if i_up <= 0.05 or i_dn <= 0.05:
+            raise BenchError(f"pump: no up or down current at VINT {v} V ({i_up:.3f}, {i_dn:.3f} uA)")
+        table.append((v, i_up, i_dn))
+
+    # charge per pulse beyond the current times the measured width
+    charges = []
+    for side, signal, start in (("up", "v(up)", pulse_start), ("dn", "v(dn)", pulse_start + pulses * period + 0.2)):
+        rise = crossings(time, run[signal], vdd / 2, True)
+        fall = crossings(time, run[signal], vdd / 2, False)
+        rise = rise[(rise > start - 0.01) & (rise < start + pulses * period)]
+        fall = fall[(fall > start - 0.01) & (fall < start + pulses * period + 0.05)]
+        if len(rise) != pulses or len(fall) != pulses:
+            raise BenchError(f"pump: {side} pulses not seen ({len(rise)} and {len(fall)} edges)")
+        widths = fall - rise
+        a, b = start - 0.05, start + pulses * period - 0.05
+        idle = mean(start - 0.12, start - 0.02)
+        inside = (time >= a) & (time <= b)
+        charge = float(np.trapezoid(current[inside] - idle, time[inside]))      # uA us = pC
+        i_side = np.interp(hold_level, [p[0] for p in table], [p[1] if side == "up" else p[2] for p in table])
+        sign = 1.0 if side == "up" else -1.0
+        extra = (sign * charge - i_side * float(np.sum(widths))) / pulses * 1e3   # fC
+        charges.append(extra)
+
+    # preset slew and settling, and C_INT, from the free pump
+    v_free = run["v(vfree)"]
+    preset = float(np.mean(v_free[(time > 2.6) & (time < 2.78)]))
+    if abs(preset - vref) > 0.05:
+        raise BenchError(f"pump: the preset holds {preset:.3f} V against VREF {vref:.3f} V")
+    marks = []
+    for share in (0.2, 0.6, 0.8, 0.95):
+        reach = crossings(time, v_free, share * preset, True)
+        if len(reach) == 0:
+            raise BenchError(f"pump: the preset never reaches {100 * share:.0f} % of its value")
+        marks.append(reach[0])
+    slew = 0.4 * preset / (marks[1] - marks[0])                              # V/us
+    settle = (marks[3] - marks[2]) / math.log(4.0) * 1000.0                  # ns
+    v0 = float(np.interp(3.0, time, v_free))
+    v1 = float(np.interp(3.8, time, v_free))
+    if v1 - v0 < 0.01:
+        raise BenchError(f"pump: the free integrator does not ramp ({v0:.3f} to {v1:.3f} V)")
+    i_ramp = np.interp(0.5 * (v0 + v1), [p[0] for p in table], [p[1] for p in table])
+    c_int = i_ramp * 0.8 / (v1 - v0)                                         # uA us / V = pF
+    return {"table": table, "q_up": charges[0], "q_dn": charges[1], "preset_v": preset,
+            "preset_slew": slew, "preset_tau": settle, "c_int": c_int}
+
+
+# BRIDGE
+def bridge_crossing(tau, step, period):
+    """Crossing after the drive edge of the loaded bridge in steady state, ns."""
+    return tau * math.log(2.0 * (1.0 + step) / (1.0 + math.exp(-period / (2.0 * tau))))
+
+
+def bridge(setting, temp, vdd):
+    """tau and jump of the bridge from its crossings at three drive frequencies."""
+    periods = (300.0, 500.0, 800.0)        # ns, drive period
+    cycles = 6
+    points, start = [], 0.0
+    sources = []
+    for period in periods:
+        for k in range(cycles):
+            t0 = start + k * period
+            points += [(t0, 0.0), (t0 + 0.3, vdd), (t0 + period / 2, vdd), (t0 + period / 2 + 0.3, 0.0)]
+        start += cycles * period
+    p_points = " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+    pb_points = " ".join(f"{t:.6g}n {vdd - v:.6g}" for t, v in points)
+    sources.append(f"vp ps 0 pwl({p_points})\nrp ps p 30\nvpb pbs 0 pwl({pb_points})\nrpb pbs pb 30")
+    body = f"""
+{sources[0]}
+xppf p pb x y 0 ppf
+xwx x 0 cparasitic c=6f
+xwy y 0 cparasitic c=6f
+.control
+set num_threads=1
+save v(p) v(x) v(y)
+tran 0.5n {start:g}n
+wrdata {{data}} {{columns}}
+.endc
+"""
+    run = simulate(setting, "bridge", "bridge crossing against drive period", body, temp, vdd,
+                   ["v(p)", "v(x)", "v(y)"])
+    time = run["time"] * 1e9
+    rise = crossings(time, run["v(p)"], vdd / 2, True)
+    zero = crossings(time, run["v(x)"] - run["v(y)"], 0.0, True)
+    measured, start = [], 0.0
+    for period in periods:
+        edge = rise[(rise > start + (cycles - 1) * period - 1.0)][0]
+        after = zero[zero > edge]
+        if len(after) == 0 or after[0] - edge > period / 2:
+            raise BenchError(f"bridge: no crossing in the last drive period at {period} ns")
+        measured.append(after[0] - edge)
+        start += cycles * period
+    def misfit(tau, step):
+        return sum((bridge_crossing(tau, step, p) - m) ** 2 for p, m in zip(periods, measured))
+
+    best = min((misfit(tau, step), tau, step)
+               for step in np.linspace(0.2, 0.45, 51) for tau in np.linspace(50.0, 400.0, 351))
+    span_tau, span_step = 1.0, 0.005
+    for _ in range(4):
+        _, tau0, step0 = best
+        best = min((misfit(tau, step), tau, step)
+                   for step in np.linspace(step0 - span_step, step0 + span_step, 21)
+                   for tau in np.linspace(tau0 - span_tau, tau0 + span_tau, 21))
+        span_tau, span_step = span_tau / 10, span_step / 10
+    error, tau, step = best
+    residual = math.sqrt(error / len(periods))
+    if residual > 0.5:
+        raise BenchError(f"bridge: one pole does not fit its crossings (rms {residual:.2f} ns)")
+    return {"bridge_tau": tau, "bridge_step": step, "crossings": list(zip(periods, measured))}
+
+
+def lock_drive_period(tau, step):
+    """Drive period at which the crossing falls a quarter period after the edge."""
+    low, high = 1.0, 20000.0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if bridge_crossing(tau, step, middle) > middle / 4:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# DETECTION PATH
+def path(setting, drive_period, temp, vdd):
+    """clkgen and core from a bench clock 13 % below lock, so that UP pulses
+    stand clear: delays from F to P, PM and QR, the bridge crossing, and the
+    crossing-to-PFD delay that makes the measured pulses."""
+    f_period = drive_period / 4
+    drives = 4
+    stop = 20.0 + drives * drive_period + 20.0
+    body = f"""
+.include {loopmodel.ROOT}/circuits/core.spice
+
+* SUPPLY, BIAS AND CLOCK
+vdd vdd 0 {{vdd}}
+ven ens 0 {{vdd}}
+ren ens en 1k
+iib vdd vbn 2u
+xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vref vrefs 0 0.5
+rref vrefs vref 10k
+vf fs 0 pulse(0 {{vdd}} 10n 0.3n 0.3n {f_period / 2 - 0.3:.4f}n {f_period:.4f}n)
+xbf f fs vdd 0 sg13g2_buf_2
+vle les 0 pwl(0 0 5n 0 5.2n {{vdd}})
+rle les le 1k
+vvint vs 0 0.55
+rv vs vint 1k
+
+* CLOCK GENERATOR AND CORE WITH THEIR WIRE LOADS
+xclk f en vbn p pb pm qr vdd 0 clkgen
+xcore p pb pm qr le vbn vref vint vdd 0 core
+xwp p 0 cparasitic c=12f
+xwpb pb 0 cparasitic c=12f
+xwpm pm 0 cparasitic c=5f
+xwqr qr 0 cparasitic c=5f
+.control
+set num_threads=1
+save v(f) v(p) v(pm) v(qr) v(xcore.x) v(xcore.y) v(xcore.up) v(xcore.dn)
+tran 0.5n {stop:g}n
+wrdata {{data}} {{columns}}
+.endc
+"""
+    columns = ["v(f)", "v(p)", "v(pm)", "v(qr)", "v(xcore.x)", "v(xcore.y)", "v(xcore.up)", "v(xcore.dn)"]
+    run = simulate(setting, "path", "detection path from a bench clock", body, temp, vdd, columns)
+    time = run["time"] * 1e9
+    half = vdd / 2
+    f_rise = crossings(time, run["v(f)"], half, True)
+    judged = 20.0 + (drives - 1.5) * drive_period
+
+    def delay_after(edges, reference):
+        edges = edges[edges > judged]
+        if len(edges) < 2:
+            raise BenchError("path: too few edges in the judged drive periods")
+        values = [e - reference[reference < e][-1] for e in edges]
+        return float(np.mean(values)), edges
+
+    p_delay, p_edges = delay_after(np.concatenate([crossings(time, run["v(p)"], half, r) for r in (True, False)]), f_rise)
+    pm_delay, _ = delay_after(np.concatenate([crossings(time, run["v(pm)"], half, r) for r in (True, False)]), f_rise)
+    qr_delay, _ = delay_after(np.concatenate([crossings(time, run["v(qr)"], half, r) for r in (True, False)]), f_rise)
+    if not (0 < p_delay < f_period / 2 and 0 < pm_delay < f_period / 2 and 0 < qr_delay < f_period / 2):
+        raise BenchError(f"path: a clkgen delay is not below half an F period ({p_delay:.2f}, {pm_delay:.2f}, {qr_delay:.2f} ns)")
+
+    difference = run["v(xcore.x)"] - run["v(xcore.y)"]
+    crossing_times = np.sort(np.concatenate([crossings(time, difference, 0.0, r) for r in (True, False)]))
+    p_all = np.sort(p_edges)
+    crossing = []
+    for edge in p_all[:-1]:
+        after = crossing_times[(crossing_times > edge) & (crossing_times < edge + drive_period / 2)]
+        if len(after) != 1:
+            raise BenchError("path: not one bridge crossing in a half period")
+        crossing.append(after[0] - edge)
+    crossing = float(np.mean(crossing))
+
+    # net pulse per half period, DN positive
+    errors = []
+    for edge in p_all[:-1]:
+        total = 0.0
+        for signal, sign in (("v(xcore.up)", -1.0), ("v(xcore.dn)", 1.0)):
+            rise = crossings(time, run[signal], half, True)
+            fall = crossings(time, run[signal], half, False)
+            for r in rise[(rise > edge) & (rise < edge + drive_period / 2)]:
+                after = fall[fall > r]
+                if len(after) == 0:
+                    raise BenchError(f"path: a {signal} pulse does not end")
+                total += sign * (after[0] - r)
+        errors.append(total)
+    if not any(abs(e) > 0.2 for e in errors):
+        raise BenchError("path: no UP or DN pulse stands clear below lock")
+    error = float(np.mean(errors))
+    # VO edge = P edge + crossing + det_delay; QR edge = next F edge + qr_delay
+    det_delay = error + f_period + qr_delay - p_delay - crossing
+    return {"p_delay": p_delay, "pm_delay": pm_delay, "qr_delay": qr_delay, "det_delay": det_delay,
+            "crossing": crossing, "error": error}
+
+
+# TUNING TABLE
+def tuning_table(code, down, up, at_preset):
+    """Running curve at the code found, the same shape scaled to F at the preset of
+    every other searched code, and the ring's stop and start frequencies."""
+    curve = sorted((v, f) for _, v, f in down)
+    running = [(v, f) for v, f in curve if f > 0]
+    if len(running) < 2:
+        raise BenchError(f"the ring runs at fewer than two VINT points at code {code}")
+    lowest = running[0][1]
+    started = [v for _, v, f in up if f > 0]
+    if started:
+        start = float(np.interp(min(started), [v for v, _ in running], [f for _, f in running]))
+    else:
+        start = running[min(1, len(running) - 1)][1]
+    table = [(code, v, f) for v, f in curve]
+    for other, v_preset, f_preset in at_preset:
+        reference = float(np.interp(v_preset, [v for v, _ in running], [f for _, f in running]))
+        if other != code:
+            table += [(other, v, f * f_preset / reference) for v, f in curve]
+    return table, 0.5 * lowest, max(start, 0.5 * lowest)
+
+
+# PARAMETER FILES
+def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, cco_fstart, cco_tau=20.0):
+    running = [f for _, _, f in curve if f > 0]
+    if not running:
+        raise BenchError("the ring never runs on the tuning curve")
+    lines = [
+        f"vdd {vdd:.6g}",
+        f"bridge_tau {bridge_fit['bridge_tau']:.6g}",
+        f"bridge_step {bridge_fit['bridge_step']:.6g}",
+        "det_offset 0",
+        f"det_delay {timing['det_delay']:.6g}",
+        f"p_delay {timing['p_delay']:.6g}",
+        f"pm_delay {timing['pm_delay']:.6g}",
+        f"qr_delay {timing['qr_delay']:.6g}",
+        f"c_int {pump_fit['c_int']:.6g}",
+        f"q_up {pump_fit['q_up']:.6g}",
+        f"q_dn {pump_fit['q_dn']:.6g}",
+        f"preset_v {pump_fit['preset_v']:.6g}",
+        f"preset_tau {pump_fit['preset_tau']:.6g}",
+        f"preset_slew {pump_fit['preset_slew']:.6g}",
+        f"cco_tau {cco_tau:.6g}",
+        f"cco_fstop {cco_fstop:.6g}",
+        f"cco_fstart {cco_fstart:.6g}",
+    ]
+    lines += [f"pump {v:.6g} {i_up:.6g} {i_dn:.6g}" for v, i_up, i_dn in pump_fit["table"]]
+    lines += [f"tune {code} {v:.6g} {f:.6g}" for code, v, f in curve]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# LOOP GAIN
+def update_gain(parameters, code, vint, drive_period):
+    """Pump step per update over the timing error it corrects, times the timing
+    error per unit ln F and the slope of ln F against VINT, all at the lock point,
+    with F(VINT) interpolated as the model does."""
+    tau, step = parameters["bridge_tau"], parameters["bridge_step"]
+
+    def error(scale):
+        period = drive_period / scale
+        return bridge_crossing(tau, step, period) - period / 4
+
+    slope_time = abs(error(1.01) - error(0.99)) / (math.log(1.01) - math.log(0.99))     # ns
+    curve = sorted((v, f) for c, v, f in parameters["curve"] if c == code)
+    vs = np.array([v for v, _ in curve])
+    fs = np.array([f for _, f in curve])
+    delta = 0.005
+    f_lock = float(np.interp(vint, vs, fs))
+    if len(vs) < 2 or f_lock <= 0 or not (vs[0] <= vint - delta and vint + delta <= vs[-1]):
+        raise BenchError(f"VINT at lock {vint:.3f} V is outside the running part of the tuning curve")
+    dlnf = (np.interp(vint + delta, vs, fs) - np.interp(vint - delta, vs, fs)) / (2 * delta) / f_lock
+    i_cp = float(np.interp(vint, [p[0] for p in parameters["pump"]],
+                           [0.5 * (p[1] + p[2]) for p in parameters["pump"]]))
+    volts_per_ns = i_cp * 1e-6 * 1e-9 / (parameters["c_int"] * 1e-12)
+    return float(dlnf * volts_per_ns * slope_time)
+
+
+def measured_range(params):
+    """VINT span of the running tuning points in a parameter file."""
+    points = []
+    with open(params) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] == ["tune"] and float(fields[3]) > 0:
+                points.append(float(fields[2]))
+    if not points:
+        raise BenchError(f"{params} has no running tuning point")
+    return min(points), max(points)
+
+
+def other_temperature(temp):
+    return TEMP_ENDS[1] if temp < sum(TEMP_ENDS) / 2 else TEMP_ENDS[0]
+
+
+def conditions(setting, code, temp, vdd):
+    """Parameters at another temperature or supply: the bridge and the tuning curve
+    at the code found are simulated there, the pump and detection path are taken
+    from this corner."""
+    bridge_fit = bridge(setting, temp, vdd)
+    sweep, _ = tuning(setting, f"sweep_{temp:g}_{vdd:g}", [(code, v) for v in SWEEP_SHORT], temp, vdd)
+    return bridge_fit, tuning_table(code, sweep, [], [])
+
+
+def main():
+    usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setting = environment()
+    folder = setting["SIGNOFF_DIR"]
+    write_spiceinit(folder, setting["PDK_ROOT"])
+    vdd, temp = setting["vdd"], setting["temp"]
+    notes = []
+
+    # BLOCKS AT THIS CORNER
+    bridge_fit = bridge(setting, temp, vdd)
+    lock_period = lock_drive_period(bridge_fit["bridge_tau"], bridge_fit["bridge_step"])
+    timing = path(setting, 1.15 * lock_period, temp, vdd)
+    search_curve, vref, counts = tuning(setting, "search", [(code, 0.5) for code in SEARCH_CODES], temp, vdd,
+                                        divider=True, preset=True)
+    pump_fit = pump(setting, vref, temp, vdd)
+    figures = {}
+    if counts:
+        figures["divider_ok"] = int(all(count == 4 for count in counts))
+    else:
+        notes.append("the ring ran no whole P period at the preset, so the divider is not checked")
+    notes.append(f"bridge tau {bridge_fit['bridge_tau']:.2f} ns, step {bridge_fit['bridge_step']:.4f}, "
+                 f"lock near F = {4e3 / lock_period:.3f} MHz")
+    notes.append(f"delays F to P {timing['p_delay']:.3f}, PM {timing['pm_delay']:.3f}, QR {timing['qr_delay']:.3f} ns, "
+                 f"crossing to PFD {timing['det_delay']:.3f} ns")
+    notes.append(f"pump {pump_fit['table']}, q_up {pump_fit['q_up']:.2f} fC, q_dn {pump_fit['q_dn']:.2f} fC, "
+                 f"C_INT {pump_fit['c_int']:.3f} pF, preset {pump_fit['preset_v']:.3f} V")
+    notes.append(f"F at the preset, VREF {vref:.3f} V: {[(c, round(f, 3)) for c, _, f in search_curve]} MHz; "
+                 f"F edges per P period {counts}")
+    figures["det_delay_ns"] = timing["det_delay"]
+    figures["c_int_pf"] = pump_fit["c_int"]
+    figures["i_up_ua"] = float(np.interp(0.55, [p[0] for p in pump_fit["table"]], [p[1] for p in pump_fit["table"]]))
+    figures["i_dn_ua"] = float(np.interp(0.55, [p[0] for p in pump_fit["table"]], [p[2] for p in pump_fit["table"]]))
+    if not figures.get("divider_ok", 1):
+        notes.append("clkgen driven by the ring does not divide by four, which the model's divider cannot stand for, "
+                     "so no loop figure is printed")
+        return finish(figures, notes, usage_before)
+
+    if not any(f > 0 for _, _, f in search_curve):
+        notes.append("the ring runs at no searched code with VINT at the preset, so the loop cannot start")
+        figures["locked"] = 0
+        return finish(figures, notes, usage_before)
+
+    # SEARCH ON THE MODEL
+    binary = loopmodel.compile_model(folder)
+    first = os.path.join(folder, "search.params")
+    lowest = min([f for _, _, f in search_curve if f > 0], default=0.0)
+    write_parameters(first, vdd, bridge_fit, timing, pump_fit, search_curve, 0.5 * lowest, 0.5 * lowest)
+    record = loopmodel.run_model(binary, first, os.path.join(folder, "search.rec"), 80.0, vint0=0.0)
+    closes = [event for event in record["closes"] if event[1] == 1]
+    if not closes:
+        raise BenchError("the band search on the model never closed the loop")
+    code = closes[0][2]
+
+    # MAIN RUN FROM EN
+    sweep, _ = tuning(setting, "sweep", [(code, v) for v in SWEEP_DOWN + SWEEP_UP], temp, vdd)
+    curve, fstop, fstart = tuning_table(code, sweep[:len(SWEEP_DOWN)], sweep[len(SWEEP_DOWN):], search_curve)
+    notes.append(f"tuning at code {code}: {[(v, round(f, 3)) for _, v, f in sweep]} MHz, "
+                 f"ring stops below {fstop:.3f} MHz and starts above {fstart:.3f} MHz")
+    main_params = os.path.join(folder, "loop.params")
+    write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart)
+    record = loopmodel.run_model(binary, main_params, os.path.join(folder, "main.rec"), STOP_MAIN, vint0=0.0)
+    result = loopmodel.lock_figures(record, vint_range=measured_range(main_params))
+    if result.get("code", code) != code:
+        notes.append(f"the main run found code {result['code']}, whose curve is scaled from code {code}")
+    figures["locked"] = result["locked"]
+    figures["code"] = result.get("code", code)
+    if not result["locked"]:
+        notes.append("the main run does not lock within the specification's lock time, so the cases are not run")
+        return finish(figures, notes, usage_before)
+    for name in ("lock_time_us", "overshoot_pct", "vint_lock_v", "period_ns"):
+        figures[name] = result[name]
+    drive = 4 * result["period_ns"]
+    parameters = dict(bridge_fit, c_int=pump_fit["c_int"], pump=pump_fit["table"], curve=curve)
+    figures["update_gain"] = update_gain(parameters, code, result["vint_lock_v"], drive)
+
+    # The other codes' curves are scaled copies of the swept one, so the slope of
+    # ln F taken at the swept code holds for the code the main run found, which the
+    # cases below hold.
+    code = result["code"]
+
+    def locks(name, params, stop, final_params=None, **settings):
+        run = loopmodel.run_model(binary, params, os.path.join(folder, f"{name}.rec"), stop, **settings)
+        outcome = loopmodel.lock_figures(run, vint_range=measured_range(final_params or params))
+        notes.append(f"{name}: locked {outcome['locked']}" +
+                     (f", VINT {outcome['vint_lock_v']:.3f} V" if outcome["locked"] else ""))
+        return outcome["locked"]
+
+    # RELEASE PHASES
+    # The code is given and LOOP_EN steps over one drive period, so each run skips the search.
+    release = [locks(f"release_{k}", main_params, 24.0, code=code, loop_en_us=f"{4.0 + k * drive / RELEASE_PHASES / 1000:.6f}")
+               for k in range(RELEASE_PHASES)]
+    figures["release_locked"] = int(all(release))
+
+    # EN TOGGLED WHILE LOCKED
+    off = 1.0 + result["lock_time_us"] + 2.0
+    figures["reenable_locked"] = locks("reenable", main_params, off + 1.0 + result["lock_time_us"] + 6.0,
+                                       vint0=0.0, en_off_us=off, en_on_us=off + 1.0)
+
+    # VINT AT 0 V WITH THE LOOP CLOSED
+    figures["recovery_locked"] = locks("recovery", main_params, 30.0, code=code, loop_en_us=0.0, vint0=0.0)
+
+    # BAND HOLD AT THE OTHER TEMPERATURE END
+    other = other_temperature(temp)
+    bridge_other, sweep_other = conditions(setting, code, other, vdd)
+    hold_params = os.path.join(folder, "hold.params")
+    write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other)
+    figures["band_hold_locked"] = locks("band_hold", hold_params, 24.0, code=code, loop_en_us=4.0)
+
+    # SUPPLY STEP FROM 1.08 V TO 1.32 V WHILE LOCKED
+    supply_params = {}
+    for level in (SUPPLY_LOW, SUPPLY_HIGH):
+        if abs(level - vdd) < 1e-6:
+            supply_params[level] = main_params
+            continue
+        bridge_level, sweep_level = conditions(setting, code, temp, level)
+        path_level = os.path.join(folder, f"supply_{level:g}.params")
+        write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level)
+        supply_params[level] = path_level
+    figures["supply_step_locked"] = locks("supply_step", supply_params[SUPPLY_LOW], 30.0,
+                                          final_params=supply_params[SUPPLY_HIGH], code=code, loop_en_us=4.0,
+                                          step_us=16.0, step_params=supply_params[SUPPLY_HIGH])
+    return finish(figures, notes, usage_before)
+
+
+def finish(figures, notes, usage_before):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime - usage_before.ru_utime - usage_before.ru_stime
+    notes.append(f"{cpu:.1f} CPU s in ngspice and the model")
+    for note in notes:
+        print(f"model: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
