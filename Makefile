@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/vigmet.toml
 RTL_BUILD := build/rtl
 
-.PHONY: setup rtl test test-rtl test-python loop signoff
+.PHONY: setup rtl test test-rtl test-python loop signoff crossings
 
 # SETUP
 setup:
@@ -37,9 +37,27 @@ test-python:
 # LOOP AND SIGN-OFF
 loop: setup rtl
 	mkdir -p build
-	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27 | tee build/loop.txt
-	@grep -o 'fout_mhz=[0-9.eE+-]*' build/loop.txt | sed 's/fout_mhz=/FOUT locked at typical, 27 C: /; s/$$/ MHz/' | grep . \
+	signoff sim $(CONFIG) lockpoint --corner tt --samples 0 --at temp=27 --out build/loop | tee build/loop.txt
+	@grep -o 'f_lock_mhz=[0-9.eE+-]*' build/loop.txt | sed 's/f_lock_mhz=/FOUT locked at typical, 27 C, on transistors (lock point): /; s/$$/ MHz/' | grep . \
 	  || { echo "no locked frequency was printed"; exit 1; }
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# make -j4 crossings runs four at a time; each run prints its figures into build/crossings/.
+CROSSING_BENCHES := cp offset detpath tuning startup lockpoint
+CROSSINGS := slow_cold_typical_rc@-40 fast_hot_low_supply@125 slow_high_rc@125 fast_low_rc@-40
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).txt))
+
+crossings: $(CROSSING_RUNS)
+	cat $^ > build/crossings/results.txt
+	cat build/crossings/results.txt
+
+build/crossings/%.txt: rtl
+	mkdir -p $(dir $@)
+	crossing=$(notdir $(patsubst %/,%,$(dir $*))); \
+	signoff sim crossings/vigmet.toml $(notdir $*) --corner $${crossing%@*} --samples 0 \
+	  --at temp=$${crossing#*@} --out build/crossings/$*.run > $@.part 2>&1; \
+	status=$$?; echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@

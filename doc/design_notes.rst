@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix, or the state it was left in.
+Each entry is a failure met while building the blocks, with its cause and
+the fix, or the state it was left in. Figures are from the schematic unless
+an entry says otherwise.
 
 Polyphase filter
 ----------------
@@ -51,6 +52,40 @@ Charge pump
 - The NMOS cascode bias was first fed from the PMOS bias node. That loop has a
   zero-current state, and at the slow corner VINT stayed at 0 V. Both cascode
   biases now hang off VBN.
+
+- The repaired pump steers each current between VINT and an idle node held
+  at VINT by a single-stage follower, and runs at about 0.58 uA into
+  4.8 pF. At this current the first resizing missed cp_mismatch at 125 C
+  (2.1 % at typical, 3.2 % at the fast corner). The PMOS cascode of the
+  reference branch left saturation when hot, because the wide mirror's VSG
+  fell below the cascode bias. Narrow, long PMOS mirrors (2/8 um) and narrow
+  NMOS cascodes (2/2 um) brought the worst case to 1.2 % at the fast corner
+  at 125 C. Long-channel preset and input switches were tried first and
+  changed nothing, so the leak across them was not the cause.
+- The charge bench (``cp_charge``) first gave -2.5 fC of excess charge per
+  DN pulse. Its DN window ran into the held UP step that follows. The window
+  now ends before it.
+- A wide UP cascode (16/2 um) left 0.90 fC of excess charge per UP pulse at
+  the fast corner at 1.08 V and 0.56 fC at 1.32 V. At 0.58 uA each 0.1 fC of
+  difference between the two supply ends moves the lock by about 90 ps. The
+  cascode was cut to 4/2 um, which gives 0.45 and 0.12 fC at the fast
+  corner, 0.08 and 0.03 fC at typical. The change of the lock shift that
+  follows is 66 ps at typical, 81 ps at the slow corner and 284 ps at the
+  fast corner. Open, with the supply rows.
+
+Lock point
+----------
+
+- The first lock-point trials scattered by about 0.6 nA of average pump
+  current from one drive period to the next, which is 0.3 % of F, because the
+  default charge tolerance (1e-14 C) is far above the few attocoulombs that
+  the pump delivers per period near the lock. The trials now run with
+  ``reltol=1e-4 chgtol=1e-16``, which holds the average to 0.0005 nA from
+  period to period, at 3.4 times the CPU time. ``chgtol=1e-17`` alone gave
+  0.02 nA at 2.3 times.
+- One trial at typical stopped with "timestep too small" 0.6 us after its
+  averaging window had closed. Each trial now ends 0.05 drive periods after
+  that window.
 
 Transconductor and CCO
 ----------------------

@@ -126,3 +126,139 @@ Second reading
        VO-to-Q error near zero over both edges. READY follows LOOP_EN by 256
        REF_CLK cycles.
      - ``tools/loopmeasure.py`` and its tests, the loop rows
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would read it and its benches were run
+again at typical. Its whole-loop deck was also run on a build of ngspice-45
+that restores the last accepted solution after a rejected step, to see what
+the loop itself does. A further reading of the revised plan worked cases by
+hand from the first-cut netlists (findings 17 to 24). No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Every whole-loop transient stops with "timestep too small" 1.5 to
+       14 us after EN. A Newton step in PSP103, which has no limiting, runs
+       away to about 1e79 V during a latch cascade, and ngspice-45 retries
+       from that iterate instead of the last accepted solution.
+     - serious (simulator)
+     - The whole-loop benches stay with reasons that start with 'tool:'.
+       Lock is shown on transistors by the lock-point bench and the loop's
+       dynamics by the model with parameters from transistor runs.
+     - ``lock_point`` rows at every corner, both temperature ends and over
+       mismatch; the model's rows
+   * - 11
+     - With the code fixed and the loop closed, VINT fell below the gm
+       threshold, the ring stopped, both PFDs froze and VINT never came back.
+     - serious
+     - A floor current in gm keeps the CCO running at any VINT.
+     - ``floor_start`` row (ring from VINT = 0 V at every corner) and the
+       model's recovery case
+   * - 12
+     - After the loop closed 10 % fast, VINT swung between 0.17 and 0.89 V
+       for 15 us, because a PFD output whose partner missed its window held
+       the pump for up to half a drive period (about 0.27 V on C_INT).
+     - serious
+     - Each PFD pulse equals the timing error, and a flip-flop whose partner
+       never comes is cleared at the end of its PM half period. The loop is
+       designed on the model with those windows.
+     - ``missed_edge`` row, the model's lock time and overshoot rows
+   * - 13
+     - The detector had no latch. Crossing to VO took 14 ns and its change
+       from 1.08 V to 1.32 V, less the replica's, was 342 to 722 ps, or 6 to
+       12 C/V.
+     - serious
+     - Preamplifier with a gain of at least 10 and a latch armed during the
+       PM half period that holds the crossing, with a replica of the latch
+       and buffer on the Q side.
+     - ``detection_delay_change``, ``hysteresis``, ``detector_offset``,
+       ``lock_point_supply``
+   * - 14
+     - The gm gave (VINT - VGS)/R, so F(0.4 V)/F(0.5 V) was 0.46 to 0.94 and
+       F(0.7 V)/F(0.5 V) 1.42 to 2.32 over the corners.
+     - serious
+     - A degenerated pair between VINT and the preset reference, so F at
+       the preset depends on the code alone.
+     - ``tuning_low``, ``tuning_high``, ``band_step``
+   * - 15
+     - The ring did not start at the fast corner at 125 C at the lowest code.
+     - serious
+     - The CCO starts from the floor current alone at every corner.
+     - ``startup``, ``cco_bottom``, ``floor_start``
+   * - 16
+     - A whole-loop run cost 57 CPU s per simulated microsecond and the
+       16-period search gate made a run to lock about 24 CPU minutes.
+     - moderate
+     - An 8-period gate, and the closed-loop sweeps run on the model.
+     - CPU times in ``doc/benches.rst``
+   * - 17
+     - A pair balanced at the preset plus a floor of a fifth of the preset
+       current gives at most 1.8 times the preset current, and F grows about
+       as I to the power 0.8, so F(0.7 V)/F(0.5 V) stays below 1.6.
+     - serious
+     - The pair balances above the preset, so the current at 0.7 V is at
+       least 2.6 times the current at the preset with the floor counted.
+     - ``tuning_high``
+   * - 18
+     - The UP source node rose to VDD between pulses and dumped about 3 fC
+       at each turn-on against 1.5 fC on the DN side, which moves the lock by
+       about 270 ps from 1.08 V to 1.32 V.
+     - serious
+     - Both currents run all the time and are steered between VINT and an
+       idle node held at VINT by a follower.
+     - ``cp_charge`` bench (charge per pulse at both supply ends),
+       ``lock_point_supply``
+   * - 19
+     - With VINT held, a lock point keeps the dual crossing's cancellation,
+       but in the loop the CCO moves between the two updates and keeps about
+       0.45 g times the offset's timing error (0.6 C at g = 0.8).
+     - serious
+     - Per-update gain at most 0.1 at every corner. Each lock-point trial
+       settles the bridge for three drive periods and averages whole
+       periods.
+     - the model's ``update_gain`` row, ``lock_point``
+   * - 20
+     - A linear model with the first cut's gains settles in about ten
+       pulses, while the first cut's own loop swung for 15 us, so such a
+       model would have passed a loop that does not settle.
+     - serious
+     - The model must reproduce the first cut's closed-loop run from the
+       first cut's parameters before it stands in for the loop.
+     - the model's validation test in ``make test``
+   * - 21
+     - A lock-point run costs 4 to 8 CPU minutes, so its 28 runs add about
+       3.5 CPU hours to CI.
+     - serious (budget)
+     - CI runs every locked row within 120 minutes. Longer sets are make
+       targets with recorded results.
+     - CI wall time in ``doc/benches.rst``
+   * - 22
+     - At the fast corner at 125 C the first ring did not start at code 32
+       with VINT = 0.4 V, so a floor of a fifth of the preset current would
+       not restart it either.
+     - moderate
+     - The ring starts from the floor alone at that corner.
+     - ``floor_start`` at the fast corner
+   * - 23
+     - The preset reference turned off when LOOP_EN rose, while the gm pair
+       needs it as long as the loop runs.
+     - moderate
+     - The reference moves into gm and stays on while EN is high. The pump's
+       follower buffers it for the preset.
+     - ``tuning``, ``lock_point``
+   * - 24
+     - With 23.4 counts at the target the landing is 5.4 % low to 1.8 % high,
+       and the search still counted 16 periods.
+     - moderate
+     - An 8-period gate with the two-sided landing inside the fine range.
+     - the band search's Icarus test (``landing_two_sided`` and the
+       landing checks at both band ends)
