@@ -42,6 +42,38 @@ Detector
   rail by Q, cannot follow it. Open, with no fix found within the current
   budget.
 
+- The repaired detector has a three-stage PMOS preamplifier with rhigh loads
+  (gain 15.6 at typical, 10.3 at the slow corner and 12.2 at the fast corner
+  at 1.08 V), a comparator, and a latch whose halves are enabled by PM so
+  that each half only speeds the edge it expects. The Q-side replica in
+  clkgen copies the last preamplifier stage, the comparator, the latch and
+  the buffer. Failures on the way:
+
+  - Cross-coupled preamplifier loads collapsed in weak inversion and pulled
+    the off side to 0 V (11 ns). Diode loads gave a gain of about 1, so the
+    comparator node charged at 0.2 uA/ns (6 to 8 ns). Resistor loads fixed
+    both.
+  - An 88 um rhigh load (260 kohm) held the first stage to 54 MHz through
+    its own capacitance. 40 um (120 kohm) gives 166 to 195 MHz.
+  - A wide PMOS tail drawn as one finger gave 0.1 uA instead of 3.4 uA.
+    Fingers of 9 um and 6 um fixed it.
+  - With L = 2 um tails the stage currents rose 7 to 9 % from 1.08 V to
+    1.32 V. The tails are now 6 um long.
+  - det_polarity stopped at the slow corner with "timestep too small" at
+    1.30 us. Its transients now cap the step at 2 ns.
+
+- Crossing to VO still takes 4.2 to 4.7 ns against the 1 ns aimed for, and
+  the detector draws 13.7 uA with about 7 uA more in the replica, against
+  8 uA booked. detection_delay_change stays open. Recorded attempts
+  (``detpath``, tt, slow and fast, in ps): first cut 534 at tt; diode loads
+  with a standing current and an armed latch 476 at tt; two resistor-loaded
+  stages 318, 564 and 1503; three stages with a larger comparator 686, 782
+  and 14; the present long fingered tails 320, 168 and 238. At typical the
+  detector's own delay changes by -287 ps and the P driver's (qa to P) by
+  -169 ps, which the Q path does not copy. The detector's own change is
+  -351 ps at the fast corner and +105 ps at the slow corner, so no fixed
+  delay in the replica cancels it.
+
 Charge pump
 -----------
 
@@ -110,6 +142,78 @@ Transconductor and CCO
   tail copies the control current.
 - With the new CCO the tuning ratio F(0.7 V)/F(0.5 V) is 1.5 to 1.7 against 1.9,
   because the ring frequency grows more slowly than its current. Open.
+
+- The repaired gm is a degenerated NMOS pair between VINT (one 2/1 um
+  device, about 0.3 uA of tail) and VREF (five 2/1 um devices, about
+  1.5 uA), with 60 um of rppd between the sources, so that a sixth of the
+  tail flows at VINT = VREF. VREF is 1.4 uA into 720 um of rppd and stays on
+  while EN is high. A floor of four stacked 1/10 um devices sits at ICTRL
+  after the code mirror, so it is not scaled by the code.
+- The first CCO's five-transistor output comparator never rose above
+  0.55 V at the fast corner at 125 C, so the buffer never switched. That,
+  and not the ring, was the start failure at that corner. The comparator
+  now mirrors both branch currents into one output.
+- With 1/1 um PMOS and 0.5/1 um NMOS ring devices and NMOS keepers, every
+  ring node sat near 0 V on a 0.13 V rail at the fast corner at 125 C. The
+  ring now uses 2/0.5 um PMOS, 0.3/1 um NMOS and weak cross-coupled PMOS
+  only. About 1.6 uA gives 8.4 MHz at typical, and F grows about as the
+  current to the power 0.68.
+- The code switches (1/0.13 um) leaked as much as the units carried at the
+  fast corner at 125 C, so code 0 gave two thirds of code 63's current.
+  Units are now 0.5/8 um and switches 0.3/4 um.
+- With the floor at the unit mirror, a ring started from the floor took over
+  10 us, because the mirror gates charged at about 70 nA. The floor moved to
+  ICTRL.
+- tuning_high misses at the slow corner at 125 C (1.78), where VREF is
+  0.433 V, so 0.5 V already sits 70 mV above the preset. VREF follows rppd
+  and its mirror (0.433 to 0.581 V over the corners). Rd of 150, 80, 60 and
+  40 um and six VREF mirror geometries were tried. A linear gm cannot meet
+  this row and tuning_low at the fast corner at once while VREF moves.
+- band_step reads 5.9 % at the fast corner at -40 C because its 0.5 V
+  window has not settled. Only about 0.26 uA reaches ICTRL there and the
+  unit-mirror gate carries about 4 pF. Windows of 1.8 us and 3.5 us gave
+  37 % and 5.9 %. The same node is a slow pole inside the loop.
+- startup at -40 C (typical and slow) fails its complementary check at the
+  fourth F edge, where both halves read 3 to 7 mV, although the ring runs
+  (edges 7 and 10 are complementary). The check was left as it is.
+- The floor does not start the ring at -40 C at typical and the slow
+  corner within 8 us. A larger floor would push tuning_low at the fast
+  corner at 125 C (0.536) over its limit. A floor that falls with
+  temperature is the next step.
+- F at the preset spans about 2.1 times between the slow and fast corners,
+  as does the code range, because the pair's tail mirrors follow the
+  process. At the fast corner code 0 already gives 8.54 MHz, above the
+  8.2 MHz target, and at the slow corner code 63 reaches it with 9 % to
+  spare against 10 %.
+- ngspice's ``vector(n)`` holds 0 to n-1, not zeros, so a window that
+  failed to measure was printed as a frequency. The benches now start from
+  ``0*vector(n)``.
+
+Loop model
+----------
+
+- With the first cut's block figures the model settles, so it does not
+  reproduce the first cut's closed-loop run on the restoring build, and the
+  validation test stands as a listed miss. In that run P toggled 183 to
+  331 ns apart against 435 ns, on most F rising edges, even before LOOP_EN.
+  A scratch run of the first cut's gm, cco and clkgen at code 32 gave
+  1, 1, 2, 1, 1, 0, 3, 0, 2, 2, 2, 1 F edges per P period, so the first
+  cut's clkgen did not divide its own CCO's output by four, which the
+  model's ideal divider cannot show. The model bench therefore counts F
+  edges per P period on transistors (``divider_ok``) and prints no loop
+  figure where the divider fails. The dead state does reproduce: the first
+  cut's ring never starts from VINT = 0.3 V on the model.
+- Icarus lost a ``string`` passed into a task and mishandled ``case`` on
+  strings, both silently. The parameter path became a module variable and
+  the cases an if chain.
+- The preset is slew-limited at 0.25 to 0.28 V/us by the pump follower, so
+  the model carries a preset slew.
+- A ring started from ``.ic`` at low VINT stalled and then needed more
+  current to restart than one started by EN. The extraction deck starts the
+  ring by EN and measures the highest code first.
+- A settled period with VINT at 0 V while F was held at the end of the
+  tuning table counted as lock. Lock now also needs VINT inside the measured
+  tuning points.
 
 Loop simulation
 ---------------
