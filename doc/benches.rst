@@ -1,25 +1,49 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck under ``benches/``, run by ``signoff`` at
-the corners of the specification. The loop-level decks share the host model in
-``benches/host.inc`` (supply through 1 ohm with 200 pF of decoupling, 2 uA bias
-with 20 Mohm of output resistance, EN through 1 kohm, a 24 MHz REF_CLK with
-0.5 ns edges through 100 ohm) and the co-simulated band search in
-``benches/search_cosim.inc``.
+Most benches are plain ngspice decks under ``benches/``, run by ``signoff``
+at the corners of the specification. The loop-level decks share the host
+model in ``benches/host.inc`` (supply through 1 ohm with 200 pF of
+decoupling, 2 uA bias with 20 Mohm of output resistance, EN through 1 kohm,
+a 24 MHz REF_CLK with 0.5 ns edges through 100 ohm) and the co-simulated
+band search in ``benches/search_cosim.inc``. Three benches are commands that
+simulate the cells that signoff supplies through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``: ``lockpoint``, ``lockpoint_supply`` and ``loop_model``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 40 24
+   :widths: 16 44 24
 
    * - Bench
      - What it does
      - Figures
+   * - ``lockpoint``
+     - clkgen and core from a bench clock with 0.2 ns edges through 1 kohm,
+       LOOP_EN high, VINT held at 0.55 V through 1 kohm. Each trial settles
+       three drive periods and averages the pump current over the fourth.
+       Secant steps, then regula falsi once the zero is bracketed, until the
+       bracket is within 0.05 %. Trials run with ``chgtol=1e-17``.
+     - lock_found, f_lock_mhz, stable_slope, f_rc
+   * - ``lockpoint_supply``
+     - the lock point at 1.08 V and 1.32 V at 27 C, to 0.01 %, with
+       ``reltol=1e-4 chgtol=1e-16``. The reading's slope comes from the
+       bridge arm's R and C at 17 C and 37 C.
+     - sensitivity_c_per_v, f_108_mhz, f_132_mhz, rc_tc_ppm
+   * - ``loop_model``
+     - simulates ppf, clkgen and core, gm and cco at the corner and sample,
+       fits the model's parameters and runs the loop model in Icarus with
+       the real band search: lock from EN, then the release, re-enable,
+       recovery, band-hold and supply-step cases (nominal corners only)
+     - lock_time_us, overshoot_pct, vint_lock_v, update_gain, divider_ok,
+       locked and the case figures
    * - ``loop``
-     - whole circuit from EN, band search co-simulated, stops 7 us after LOOP_EN
-     - locked, lock_time_us, period_ns, fout_mhz, vint_lock_v, overshoot_pct, idd_ua
+     - whole circuit from EN, band search co-simulated, stops 7 us after
+       LOOP_EN
+     - locked, lock_time_us, period_ns, fout_mhz, vint_lock_v,
+       overshoot_pct, idd_ua
    * - ``supply``
-     - locks at 1.08 V, steps VDD to 1.32 V in about 0.2 ns, reads the period in both
+     - locks at 1.08 V, steps VDD to 1.32 V in about 0.2 ns, reads the
+       period in both
      - sensitivity_c_per_v, period_low_ns
    * - ``release``
      - as ``loop``, with LOOP_EN held back by 0 to 700 ns on the logic side
@@ -28,110 +52,196 @@ with 20 Mohm of output resistance, EN through 1 kohm, a 24 MHz REF_CLK with
      - locks, drops EN for 1 us, and locks again
      - as ``loop``
    * - ``startup``
-     - VDD ramp with EN low, then EN, with gm, cp and cco
-     - started, f_mhz
+     - VDD ramp with EN low, then EN, with gm, cp and cco, and a second ring
+       with VINT held at 0 V
+     - started, f_mhz, floor_started, floor_f_mhz
    * - ``cp``
-     - UP and DN currents through the core's own ports over VINT 0.4 to 0.7 V
+     - UP and DN currents through the core's own ports over VINT 0.4 to
+       0.7 V
      - mismatch_pct, iup_ua, idn_ua
+   * - ``cp_charge``
+     - the pump alone: ten 20 ns UP and ten DN pulses through kit buffers
+       into VINT held at 0.55 V, at 1.08 V and 1.32 V
+     - excess charge per pulse on each side at both supplies,
+       shift_change_ps
    * - ``offset``
      - slow differential ramp at the bridge drive, both directions
      - offset_mv, hysteresis_mv
    * - ``det_polarity``
-     - drive below and above lock, UP and DN on both edges
-     - polarity_ok and four pulse widths
+     - drive below and above lock, UP and DN on both edges, and edges whose
+       partner never comes
+     - polarity_ok, missed_edge_ok and four pulse widths
    * - ``detpath``
      - clkgen and core from an 8.2 MHz clock, at 1.08 V and 1.32 V
      - ron_pct, delay_change_ps
    * - ``cco_range``
-     - gm and cco at the ends of the code and VINT ranges
-     - fmax_mhz, fmin_mhz
+     - gm and cco at the ends of the code and VINT ranges, and at the preset
+     - fmax_mhz, fmin_mhz, F at the preset at codes 0 and 63, vpreset
    * - ``tuning``
      - gm and cco at a fixed code, VINT 0.4, 0.5 and 0.7 V
      - ratio_low, ratio_high, step_pct, f_mhz
 
-The lock measurement is ``tools/loopmeasure.py``, tested by
-``tests/test_loopmeasure.py``. Lock needs a settled period over the last
-2 us, VINT inside 0.4 to 0.7 V, and a mean VO-to-QR error over both edges
-within 5 % of the drive period.
+The measurements in ``tools/loopmeasure.py``, ``tools/lockpoint.py``,
+``tools/loopmodel.py`` and ``tools/model_bench.py`` have their tests under
+``tests/``.
 
 CPU time
 --------
 
-The times below are seconds for one run of one deck on the schematic. Columns
-tt, slow and fast are the wall time of ``signoff sim BENCH --corner C
---samples 0`` on an otherwise quiet 8-core machine. That command runs the
-temperature ends of a row in parallel, so the figure is close to the CPU time
-of its longest single run. The last two columns are CPU seconds of *scratch*
-runs with the same kit libraries, made while the blocks were designed. They
-were taken with the first cut of the detector (``det_polarity``, ``detpath``,
-``offset``) and with the charge pump before its last bias change (``cp``), so
-they show the size of a run, not a figure of the present design.
+The times below are seconds of wall time for one run, from the file times of
+each run folder of the ``signoff run`` in the clean clone of ``.ci/run``. That
+run had eight simulations at a time on 8 cores and shared them with about
+five more (design runs and the crossings), so the figures are about 1.5 times
+the CPU time of a run on a quiet machine. A range covers the two temperature
+ends. "Stopped" means ngspice ended the run with "timestep too small", and
+"limit" that the bench's 6-minute limit ended it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 16 16
+   :widths: 18 22 26 22
 
    * - Bench
      - tt
      - slow
      - fast
-     - slow, 125 C (scratch)
-     - fast, -40 C (scratch)
-   * - ``offset``
-     - 15
-     - 20
-     - 14
-     - 15
-     - 17
-   * - ``det_polarity``
-     - 64
-     - 97
-     - 45
-     - 51
-     - 71
-   * - ``detpath``
-     - 135
-     - 181
-     - 93
-     - 138
-     - 139
    * - ``cp``
-     - 47
-     - 57
-     - 42
-     - 42
-     - 50
-   * - ``startup``
-     - 163
-     - 173
-     - 174
-     -
-     -
-   * - ``cco_range``
-     - 91
-     - 120
-     - 64 (no figure)
-     -
-     -
+     - 89 to 92
+     - 81 to 98
+     - 92 to 103
+   * - ``cp_charge``
+     - 23
+     - 26
+     - 22
+   * - ``offset``
+     - 40
+     - 39 (33 to 45 a sample)
+     - 34
+   * - ``det_polarity``
+     - 269
+     - 303
+     - 250
+   * - ``detpath``
+     - 343
+     - 220 (stopped)
+     - 268
    * - ``tuning``
-     - 165
-     - 175
-     - 121
-     -
-     -
+     - 251 to 262
+     - 299 to 316
+     - 159 to 225
+   * - ``cco_range``
+     - 
+     - 431
+     - 432
+   * - ``startup``
+     - 307 to 354
+     - 235 to 274
+     - 376 to 498
+   * - ``lockpoint``
+     - 538 to 1120
+     - 366 to 681 (302 to 1031 a sample)
+     - 770 to 1089
+   * - ``lockpoint_supply``
+     - 1238
+     - 
+     - 
+   * - ``loop_model``
+     - 309 to 404
+     - 251 to 292 (82 to 218 a sample)
+     - 171 to 399
    * - ``loop``
-     - 176 (stopped at 4.0 us)
-     -
-     -
-     -
-     -
+     - 115 to 179 (stopped)
+     - 104 to 139 (up to 269 a sample, stopped)
+     - 360 (limit)
+   * - ``release``
+     - 
+     - 156 to 179 (stopped)
+     - 360 (limit)
+   * - ``reenable``
+     - 143 (stopped)
+     - 
+     - 
+   * - ``supply``
+     - 102 (stopped)
+     - 
+     - 
 
-The whole ``.ci/run`` in a clean clone took 34 and 35 minutes on 8 cores
-in two runs (258 and 268 CPU minutes), with every whole-loop run stopping between 2 and
-14 us (the loop, release, re-enable and supply benches, 45 runs in all).
+The whole ``.ci/run`` took 84 minutes of wall time (5,064 s) on 8 cores in
+that loaded run. The sign-off spent 5,048 s in its spec check, most of it in
+the 26 lock-point runs (each a secant search of three to seven trials of
+about two CPU minutes) and the 26 model runs.
 
-The loop bench has a budget of 6 CPU minutes at the typical corner. No
-whole-loop run has reached lock yet. With the internal step held to 0.2 ns a
-run cost about 2.4 CPU minutes for each simulated microsecond, and with a 1 ns
-step about 43 CPU seconds for each microsecond, so a 25 us run would take about
-18 minutes even once it runs to the end.
+Crossings
+---------
+
+``make -j4 crossings`` ran ``cp``, ``offset``, ``detpath``, ``tuning``,
+``startup`` and ``lockpoint`` once at four crossings of the specification's
+ranges, from ``crossings/vigmet.toml``. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13
+
+   * - Figure
+     - ss, 1.08 V, -40 C, typical R and C
+     - ff, 1.08 V, 125 C, high R and C
+     - ss, 1.08 V, 125 C, high R and C
+     - ff, 1.32 V, -40 C, low R and C
+   * - cp mismatch (%)
+     - 0.31
+     - 0.55
+     - 0.59
+     - 0.46
+   * - driver on-resistance (%)
+     - 0.070
+     - 0.033
+     - 0.043
+     - 0.043
+   * - detection delay change (ps)
+     - 392.5 (missed)
+     - 566.5 (missed)
+     - 393.5 (missed)
+     - 899 (missed)
+   * - hysteresis (mV)
+     - 0.025
+     - 0.289
+     - 0.127
+     - 0.033
+   * - F(0.4 V)/F(0.5 V), F(0.7 V)/F(0.5 V), step (%)
+     - 0.151, 4.53, 1.18
+     - 0.502, 2.24, 0.76
+     - 0.360, 2.84, 1.06
+     - 0.166, 2.34, 1.01
+   * - startup
+     - no figure (missed)
+     - started
+     - started
+     - started
+   * - lock point (MHz)
+     - 9.916
+     - 4.896
+     - 4.879
+     - 12.764
+
+The blocks work at every crossing. The two misses are those of the corners
+and are listed in ``signoff/pending``.
+
+Design runs on the restoring ngspice build
+------------------------------------------
+
+These runs used the build of ngspice-45 that restores the last accepted
+solution after a rejected step. They are design runs, never sign-off.
+
+- The loop bench at typical, 27 C, on the present design:
+  ``PATH=$PWD/../shared/tools/ngspice-restore/bin:$PATH signoff sim
+  build/design/restore/vigmet-restore.toml loop --corner tt --samples 0
+  --at temp=27`` with a scratch configuration that includes
+  ``signoff/vigmet.toml`` and sets ``patience = 12``. It ran to its end at
+  20.4 us in about 50 minutes of wall time on a loaded machine. The search
+  closed the loop at 13.4 us with F at 8.1 MHz. VINT then fell from 0.517
+  to 0.466 V and F to about 4.4 MHz, and at 20.4 us VINT was back at
+  0.525 V and F at 8.4 MHz, so the loop had not settled 7 us after
+  LOOP_EN. The supply drew 48 to 63 uA before and after LOOP_EN.
+- The first cut's gm, cco and clkgen at code 32 and the first cut's top
+  level with LOOP_EN at 4 us, run to 6.5 us (175 CPU s), to see why the
+  model does not reproduce the first cut's closed loop. P toggled 183 to
+  331 ns apart against 435 ns.

@@ -73,6 +73,27 @@ Detector
   -169 ps, which the Q path does not copy. The detector's own change is
   -351 ps at the fast corner and +105 ps at the slow corner, so no fixed
   delay in the replica cancels it.
+- A further attempt, kept on the branch ``detector-q-driver-copy`` and not
+  on main, sends Q through a copy of the P driver (the first two stages at
+  full size, the last two at a quarter with a 15 um cap_cmim on each
+  output) and feeds copies of the detector's second and third stages from a
+  ramp made by an rhigh divider (about 0.9 and 0.45 Mohm) into a 2.5 um
+  cap_cmim. On a detpath that reruns each supply with 10 ps steps around the
+  edges it read 19.5 ps at typical, 13.5 ps at the slow corner and 32.5 ps
+  at the fast corner, for 5 uA more in clkgen. The driver copy alone gave
+  158 ps at typical. It was not taken, because about 9 ns of the Q path
+  then rests on rhigh times cap_cmim, whose spread and temperature
+  coefficient enter the reading, and because its lock points and the
+  temperature rows were not run.
+- The same work showed that detpath reads the VO and QR edges between
+  solver points up to 1 ns apart. One design read 319.5, 293 and 275.5 ps
+  on three time grids, a spread larger than the 20 ps limit. The
+  detection_delay_change figures above carry that error.
+- detpath stops at the slow corner with "timestep too small" in its 1.08 V
+  transient (0.22 us, and 1.34 us with a 2 ns step limit), and ngspice's
+  error voids the run, so neither detection_delay_change nor the driver
+  on-resistance is measured there. The drivers are those of the first cut,
+  which read 0.081 % there.
 
 Charge pump
 -----------
@@ -118,6 +139,15 @@ Lock point
 - One trial at typical stopped with "timestep too small" 0.6 us after its
   averaging window had closed. Each trial now ends 0.05 drive periods after
   that window.
+
+- The first secant steps went round the bend of the pump current near the
+  lock at the fast corner at -40 C for seven trials without converging. The
+  search now switches to regula falsi with the Illinois weighting once two
+  trials bracket the zero.
+- Mismatch sample 9 at the slow corner at -40 C reads 0.000 nA of pump
+  current from 12.56 to 12.65 MHz, so the PFDs give no pulse on either side
+  over about 0.7 % of F, and no lock point is found. A dead band of that
+  width holds the reading anywhere inside it. Open.
 
 Transconductor and CCO
 ----------------------
@@ -214,6 +244,13 @@ Loop model
 - A settled period with VINT at 0 V while F was held at the end of the
   tuning table counted as lock. Lock now also needs VINT inside the measured
   tuning points.
+
+- On the present blocks, clkgen driven by the ring gives 4, 3, 4 and 2 F
+  edges per P period at the fast corner at 125 C, where the ring runs slowest
+  at the preset, so the model bench prints no loop figure there. Open.
+- The model locks in 22.9 to 37.4 us from EN at the other corners and ends,
+  so the 40 us lock time leaves little room. Six of the ten mismatch samples
+  at the slow corner at -40 C miss it or do not start at the preset.
 
 Loop simulation
 ---------------

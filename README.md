@@ -2,9 +2,9 @@
 
 Vigmet is a thermal-monitor IP for the power-management chips of a 1.2 V IHP SG13G2 product. It turns die temperature into the frequency of a frequency-locked loop. The loop holds an RC polyphase filter at 90 degrees, so the locked frequency follows 1/(RC), and the silicided poly resistor (rsil, +0.31 %/K) makes that frequency the temperature reading. The host counts FOUT against its own clock, trims once at 27 C and applies a fixed fifth-order fit. The target is -40 to 125 C within 2.0 C (3 sigma).
 
-The detector uses dual zero-crossing detection. A rising-edge and a falling-edge phase detector compare the filter output with the quadrature phase Q, and their UP and DN outputs are merged by OR gates. A detector offset moves the two crossings in opposite directions, so it cancels to first order.
+The detector uses dual zero-crossing detection. A rising-edge and a falling-edge phase detector compare the filter output with the quadrature phase Q, and their UP and DN outputs are merged. A detector offset moves the two crossings in opposite directions, so it cancels to first order.
 
-This is the first cut. Every block exists at transistor level and every bench of the specification's transistor rows exists, but the whole loop does not yet lock in simulation. The table below and `signoff/pending` say what is met.
+This is the second cut. Every block is on transistors and the lock of the loop is shown on transistors by the lock-point bench, which finds where the held pump current changes sign against a bench clock, at every corner, both temperature ends and over mismatch. The loop's dynamics from EN (band search, lock time, overshoot, release, re-enable, recovery, band hold, supply step) are shown on a real-number model whose figures come from transistor runs of the blocks. ngspice-45 still stops every whole-loop transient before the loop closes, so the specification's whole-loop rows stay open with reasons that start with 'tool:'. The table below and `signoff/pending` say what is met.
 
 ## Block diagram
 
@@ -13,10 +13,11 @@ This is the first cut. Every block exists at transistor level and every bench of
              |
  +-----+  F  |  +--------+  P, PB  +-----+ X, Y +---------------------+ UP  +----+ VINT +----+ ICTRL
  | cco |-----+->| clkgen |-------->| ppf |----->| det: preamplifier,  |---->| cp |----->| gm |------+
- +-----+        | /4, QR |--PM, QR--------------| RE-PFD, FE-PFD, OR  |---->|    | C_INT|    |      |
-    ^           +--------+                      +---------------------+ DN  +----+      +----+      |
-    |                        COARSE[5:0], LOOP_EN  +--------+<-- REF_CLK               ^            |
-    |   F ------------------------------------------>| search |--------------------------+           |
+ +-----+        | /4, QR |--PM, QR--------------| latch, RE-PFD,      |---->|    | C_INT|    |      |
+    ^           +--------+                      | FE-PFD, merge       | DN  +----+      +----+      |
+    |                                           +---------------------+        ^ VREF     ^         |
+    |                        COARSE[5:0], LOOP_EN  +--------+<-- REF_CLK        +----------+         |
+    |   F ------------------------------------------>| search |---------------------------->|         |
     |                                                +--------+--> READY                            |
     +-----------------------------------------------------------------------------------------------+
 ```
@@ -24,14 +25,14 @@ This is the first cut. Every block exists at transistor level and every bench of
 | Block | File | Contents |
 |---|---|---|
 | ppf | `circuits/ppf.spice` | two 57 kohm rsil arms, two 0.85 pF cap_cmim bridge capacitors, 2C cap_cmim loads |
-| det | `circuits/det.spice` | PMOS preamplifier and comparator, rising- and falling-edge PFDs, OR merge |
-| cp | `circuits/cp.spice` | cascoded 2.2 uA UP source and DN sink, 2 pF C_INT, 0.5 V preset |
-| gm | `circuits/gm.spice` | bias reference from IBIAS, transconductor, 32 + 6-bit multiplying mirror |
-| cco | `circuits/cco.spice` | 9-stage pseudo-differential ring on a current-fed rail, comparator restorer |
-| clkgen | `circuits/clkgen.spice` | Johnson divide-by-4, bridge drivers, Q-side replica of the detector |
-| search | `rtl/search.sv` | 6-bit successive-approximation band search, LOOP_EN and READY |
+| det | `circuits/det.spice` | three-stage resistor-loaded PMOS preamplifier, comparator, latch armed by PM, rising- and falling-edge PFDs with PM windows, merge |
+| cp | `circuits/cp.spice` | cascoded 0.58 uA UP source and DN sink steered between VINT and an idle node held at VINT by a follower, 4.8 pF C_INT, preset through the follower |
+| gm | `circuits/gm.spice` | bias reference from IBIAS, VREF (0.50 V at typical), degenerated pair between VINT and VREF, floor current, 16 + 6-bit multiplying mirror |
+| cco | `circuits/cco.spice` | 9-stage pseudo-differential ring on a current-fed rail, mirrored comparator restorer |
+| clkgen | `circuits/clkgen.spice` | Johnson divide-by-4, bridge drivers, Q-side replica of the detector's last stage, comparator, latch and buffer |
+| search | `rtl/search.sv` | 6-bit successive-approximation band search over 8 CCO periods a step, LOOP_EN and READY |
 
-`circuits/core.spice` (ppf, det, cp) and `circuits/vigmet.spice` (the analog top with kit buffers between the logic and the analog blocks) are the levels above.
+`circuits/core.spice` (ppf, det, cp) and `circuits/vigmet.spice` (the analog top with kit buffers between the logic and the analog blocks) are the levels above. `model/` holds the real-number model of the loop.
 
 ## Ports
 
@@ -41,38 +42,53 @@ This is the first cut. Every block exists at transistor level and every bench of
 | EN | in | high runs the sensor, low powers it down and resets the logic; must stay low until VDD is in range |
 | REF_CLK | in | 24 MHz reference for the band search |
 | IBIAS | in | 2 uA into the pin |
-| FOUT | out | CCO output, about 8.2 MHz at 27 C, counted by the host |
+| FOUT | out | CCO output, about 7.9 MHz at 27 C typical, counted by the host |
 | READY | out | band found and loop closed for 256 REF_CLK cycles |
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/vigmet.toml BENCH --corner C --samples 0`, which also runs the temperature ends that a row names. The slow corner is ss, 1.08 V, -40 C with low R and C; the fast corner is ff, 1.32 V, 125 C with high R and C. The mismatch row comes from the whole `signoff run` of CI. CPU times are in `doc/benches.rst`.
+Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
 
-| Row | Limit | tt | slow | fast | State |
-|---|---|---|---|---|---|
-| Loop locks (function_typical and the loop rows) | locked | every run stops with "timestep too small" 2 to 14 us after the start, before lock | same | same | open |
-| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.48 % (-40 C), 1.04 % (125 C) | 0.41 %, 0.46 % | 0.81 %, 0.86 % | met on the schematic |
-| Detector offset, no mismatch | 15 mV at 3 sigma | 1.79 mV | 0.54 mV | 3.48 mV | |
-| Detector offset, 30 mismatch samples | 15 mV at 3 sigma, slow corner | | -11.3 / +11.6 mV | | met on the schematic (`signoff run`) |
-| Detector hysteresis | 1 mV | 0.23 mV | 0.29 mV | 0.21 mV | met |
-| PFD polarity, four cases | all right | right | right | right | met |
-| Bridge driver on-resistance | 0.1 % of R at the slow corner | 0.044 % | 0.081 % | 0.027 % | met |
-| Detection delay change, 1.08 to 1.32 V | 20 ps | 529 ps | 722 ps | 342 ps | open |
-| CCO top, highest code, VINT 0.7 V | 16 MHz at the slow corner | 17.6 MHz | 18.5 MHz | | met |
-| CCO bottom, lowest code, VINT 0.4 V | 4.5 MHz at the fast corner | 2.4 MHz | 3.3 MHz | ring does not start at 125 C | open |
-| F(0.4 V)/F(0.5 V) | at most 0.55 | 0.46, 0.59 | 0.62, 0.70 | 0.94 (-40 C) | open |
-| F(0.7 V)/F(0.5 V) | at least 1.9 | 1.70, 1.53 | 1.56, 1.42 | 2.32 (-40 C) | open |
-| Start-up from a supply ramp | started | started | started at both ends | started at -40 C only | open |
+Figures at -40 C and 125 C are given as a pair.
+
+| Row | Limit | tt | slow | fast | Source | State |
+|---|---|---|---|---|---|---|
+| Lock point found, stable polarity (`lock_point`) | a zero of the held pump current | 9.954 / 6.077 MHz | 12.654 / 7.665 MHz | 8.008 / 4.908 MHz | lock point | met |
+| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | 9 of 10 / 10 of 10 | | lock point | open: sample 9 at -40 C has a 0.7 % dead band |
+| Supply sensitivity from the lock points at 27 C (`lock_point_supply`) | 1.0 C/V | 3.04 C/V | | | lock point | open |
+| Lock time from EN, search included (`model_lock_time`) | 40 us | 35.6 / 37.4 us | 37.4 / 26.3 us | 22.9 us / no figure | model | open: clkgen does not divide by four at the fast corner hot |
+| VINT overshoot (`model_overshoot`) | 25 % | 0.015 / 0 % | 0.036 / 0.014 % | 0.003 % / no figure | model | open, as lock time |
+| VINT at lock (`model_vint_window`) | 0.4 to 0.7 V | 0.562 / 0.421 V | 0.560 / 0.431 V | 0.569 V / no figure | model | open, as lock time |
+| Per-update gain (`model_update_gain`) | 0.1 | 0.035 / 0.047 | 0.020 / 0.042 | 0.056 / no figure | model | open, as lock time |
+| Release phases, re-enable | all lock | re-enable 1 / 1 | release 1 / 1 | release 1 / no figure | model | re-enable met, release open |
+| Recovery from VINT = 0 V, band hold, supply step | lock | 0, 0, 0 / 0, 1, 0 | 0, 0, 1 / 0, 1, 0 | 0, 0, 0 / no figure | model | open |
+| Mismatch samples lock (`model_mismatch`) | every sample | | 4 of 10 / 10 of 10 | | model | open |
+| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run 1.3 to 3.3 us after the start | same | same or the 6-minute limit | schematic | open ('tool:') |
+| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.29 / 0.65 % | 0.31 / 0.59 % | 0.46 / 0.99 % | schematic | met |
+| Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 41 ps | 94 ps | 204 ps | schematic | open |
+| Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -14.49 / +13.84 mV | | schematic | met |
+| Detector hysteresis | 1 mV | 0.033 mV | 0.017 mV | 0.356 mV | schematic | met |
+| PFD polarity and missed edges | right | right | right | right | schematic | met |
+| Bridge driver on-resistance | 0.1 % at the slow corner | 0.044 % | no figure (ngspice stops the run) | 0.027 % | schematic | open ('tool:') |
+| Detection delay change, 1.08 to 1.32 V | 20 ps | 317.5 ps | no figure | 566.5 ps | schematic | open |
+| CCO top, code 63, VINT 0.7 V | 16 MHz at the slow corner | | 33.1 MHz | | schematic | met |
+| CCO bottom, code 0, VINT 0.4 V | 4.5 MHz at the fast corner | | | 3.57 MHz | schematic | met |
+| F(0.4 V)/F(0.5 V) | at most 0.55 | 0.153 / 0.426 | 0.170 / 0.472 | 0.401 / 0.536 | schematic | met |
+| F(0.7 V)/F(0.5 V) | at least 1.9 | 4.66 / 2.13 | 2.42 / 1.78 | 11.4 / 2.51 | schematic | open at the slow corner hot |
+| Band step | 3 % | 1.16 / 0.87 % | 1.09 / 0.91 % | 5.94 / 0.71 % | schematic | open at the fast corner cold |
+| Start-up from a supply ramp | started | 0 / 1 | 0 / 1 | 1 / 1 | schematic | open at -40 C |
+
+The supply drew 48 to 63 uA at typical during the search and after LOOP_EN in a design run of the loop deck on the restoring ngspice build (not sign-off), against 70 uA.
 
 ## Commands
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines. It runs the benches at the specification's corners and judges every row. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, which is installed on the project's machines. It runs the benches at the specification's corners and judges every row. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine of the project's kind, from the project root:
 
 ```
-make loop    # installs the Python packages, builds the logic, runs the loop at typical and prints the locked FOUT
-make test    # installs the Python packages and runs the logic and measurement tests
+make loop    # installs the Python packages, builds the logic, finds the lock point at typical and prints the locked FOUT
+make test    # installs the Python packages and runs the logic, measurement and model tests
 ```
 
-`make signoff` runs `signoff run signoff/vigmet.toml` whole, as CI does.
+`make signoff` runs `signoff run signoff/vigmet.toml` whole, as CI does. `make -j4 crossings` runs each block's shortest bench once at the crossings of the specification's ranges (configuration in `crossings/`), outside CI. Its last results are in `doc/benches.rst`.
