@@ -60,13 +60,11 @@ xmrn fin lenb VREF VSS sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1
 xmrp fin LOOP_EN VREF VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * PRESET SWITCH
-* Long channels, because while the loop runs the follower's load error sits across this switch and
-* a short one leaked 1 % of the pump current at 125 C.
 xtgn VINT lenb idle VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtgp VINT LOOP_EN idle VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * INTEGRATOR
-* I_CP/C_INT of 0.1 V/us keeps the per-update gain at or below 0.1 at the fast corner hot.
+* About 0.58 uA into 4.8 pF gives a per-update gain of 0.02 to 0.06 where the model locks.
 xcint1 VINT VSS cap_cmim w=40u l=40u
 xcint2 VINT VSS cap_cmim w=40u l=40u
 .ends cp
