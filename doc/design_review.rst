@@ -161,8 +161,9 @@ hand from the first-cut netlists (findings 17 to 24). No limit was changed.
        threshold, the ring stopped, both PFDs froze and VINT never came back.
      - serious
      - A floor current in gm keeps the CCO running at any VINT.
-     - ``floor_start`` row (ring from VINT = 0 V at every corner) and the
-       model's recovery case
+     - the ``startup`` bench's ``floor_started`` figure (a ring with VINT
+       held at 0 V, printed at every corner, no row of its own yet) and the
+       ``model_recovery`` row
    * - 12
      - After the loop closed 10 % fast, VINT swung between 0.17 and 0.89 V
        for 15 us, because a PFD output whose partner missed its window held
@@ -171,7 +172,7 @@ hand from the first-cut netlists (findings 17 to 24). No limit was changed.
      - Each PFD pulse equals the timing error, and a flip-flop whose partner
        never comes is cleared at the end of its PM half period. The loop is
        designed on the model with those windows.
-     - ``missed_edge`` row, the model's lock time and overshoot rows
+     - ``det_missed_edge`` row, ``model_lock_time`` and ``model_overshoot``
    * - 13
      - The detector had no latch. Crossing to VO took 14 ns and its change
        from 1.08 V to 1.32 V, less the replica's, was 342 to 722 ps, or 6 to
@@ -193,7 +194,7 @@ hand from the first-cut netlists (findings 17 to 24). No limit was changed.
      - The ring did not start at the fast corner at 125 C at the lowest code.
      - serious
      - The CCO starts from the floor current alone at every corner.
-     - ``startup``, ``cco_bottom``, ``floor_start``
+     - ``startup``, ``cco_bottom`` and the ``floor_started`` figure
    * - 16
      - A whole-loop run cost 57 CPU s per simulated microsecond and the
        16-period search gate made a run to lock about 24 CPU minutes.
@@ -225,7 +226,7 @@ hand from the first-cut netlists (findings 17 to 24). No limit was changed.
      - Per-update gain at most 0.1 at every corner. Each lock-point trial
        settles the bridge for three drive periods and averages whole
        periods.
-     - the model's ``update_gain`` row, ``lock_point``
+     - ``model_update_gain``, ``lock_point``
    * - 20
      - A linear model with the first cut's gains settles in about ten
        pulses, while the first cut's own loop swung for 15 us, so such a
@@ -247,7 +248,7 @@ hand from the first-cut netlists (findings 17 to 24). No limit was changed.
        not restart it either.
      - moderate
      - The ring starts from the floor alone at that corner.
-     - ``floor_start`` at the fast corner
+     - the ``floor_started`` figure at the fast corner
    * - 23
      - The preset reference turned off when LOOP_EN rose, while the gm pair
        needs it as long as the loop runs.
