@@ -111,13 +111,14 @@ Second reading
        the falling-edge PFD during every P-high half cycle, so a stray edge
        holds UP or DN for at most a quarter period.
      - the ``supply`` bench steps VDD from 1.08 V to 1.32 V in about 0.2 ns while
-       locked and must settle again
+       locked and must settle again (stopped by ngspice), and
+       ``model_supply_step`` on the model
    * - 2
      - A band found at one temperature end may not hold at the other, once
        supply and gm drift are added, and every corner run searches afresh.
      - A bench that loads the code found at the opposite temperature and
        supply and requires lock with VINT inside 0.4 to 0.7 V.
-     - not built yet, listed in ``signoff/pending``
+     - ``model_band_hold`` on the model (open, listed in ``signoff/pending``)
    * - 3
      - A railed loop has a steady period, so a steady period alone would
        count it as locked. READY after 128 REF_CLK cycles could also come
