@@ -168,7 +168,8 @@ ends. "Stopped" means ngspice ended the run with "timestep too small", and
 The whole ``.ci/run`` took 84 minutes of wall time (5,064 s) on 8 cores in
 that loaded run. The sign-off spent 5,048 s in its spec check, most of it in
 the 26 lock-point runs (each a secant search of three to seven trials of
-about two CPU minutes) and the 26 model runs.
+about two CPU minutes) and the 26 model runs. A second run of the same
+tree, alone on the machine, took 66 minutes (3963 s) and ended SIGNOFF OPEN.
 
 Crossings
 ---------
