@@ -45,7 +45,9 @@ xdn lo hi pm st le vbn vref vintd vdd 0 core
 .control
 set num_threads=1
 save i(vvi) i(vvu) i(vvd)
-tran 5n 9u
+
+* The step is capped at 2 ns. Without the cap the slow corner at -40 C stopped with "timestep too small" as PM rose.
+tran 5n 9u 0 2n
 let ok = 1
 let worst = 0
 foreach k 1 2 3 4 5

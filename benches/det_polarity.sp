@@ -48,7 +48,7 @@ xwpm pm 0 cparasitic c=3f
 xwqr qr 0 cparasitic c=3f
 
 .option method=gear reltol=1e-4
-* The transients are capped at a 2 ns step. Without it the run at the slow corner stopped with "timestep too small".
+* The transients are capped at a 0.5 ns step. With 2 ns and with 1 ns the run at the slow corner stopped with "timestep too small".
 .csparam supply={vdd} tedge={tedge}
 .save v(xcore.up) v(xcore.dn) v(p) v(pm) i(vr) i(vc)
 .control
@@ -89,7 +89,7 @@ foreach freq $flow $fhigh
   alter @vpb[pulse] = [ $&const.supply 0 0 $&const.tedge $&const.tedge $high $period ]
   alter @vpm[pulse] = [ 0 $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
   alter @vq[pulse] = [ 0 $&const.supply $quarter $&const.tedge $&const.tedge $high $period ]
-  tran 4n $tstop 0 2n
+  tran 4n $tstop 0 0.5n
   let vmid = const.supply/2
   let t0 = -1
   meas tran t0 when v(p)=$&vmid rise=1 td=$settle
@@ -152,7 +152,7 @@ foreach case 1 2
     alter @vpb[pulse] = [ $&const.supply $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
     alter @vq[pulse] = [ 0 $&const.supply $quarter $&const.tedge $&const.tedge $high $period ]
   end
-  tran 4n $tstop 0 2n
+  tran 4n $tstop 0 0.5n
   let vmid = const.supply/2
   let tpr = -1
   let tpf = -1

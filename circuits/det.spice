@@ -80,12 +80,30 @@ xupf vob vo rstf upf upfb VDD VSS det_flop
 xdnf qrb QR rstf dnf dnfb VDD VSS det_flop
 
 * OUTPUT MERGE
-* UP is the time from the VO edge to the QR edge, and DN the reverse.
-xmup upr dnrb upf dnfb upb VDD VSS det_aoi22
+* UP starts at the VO edge and DN at the QR edge, and both end one delay after the later of the two. The pump
+* then sees at least that delay on each side, so the difference stays linear down to zero error. Pulses under
+* about 0.3 ns never reached the pump and left a dead band around the lock.
+xbothr upr dnr bothr VDD VSS det_nand2
+xdelr bothr bothrd VDD VSS det_delay
+xbothf upf dnf bothf VDD VSS det_nand2
+xdelf bothf bothfd VDD VSS det_delay
+xmup upr bothrd upf bothfd upb VDD VSS det_aoi22
 xupo upb UP VDD VSS det_inv
-xmdn dnr uprb dnf upfb dnb VDD VSS det_aoi22
+xmdn dnr bothrd dnf bothfd dnb VDD VSS det_aoi22
 xdno dnb DN VDD VSS det_inv
 .ends det
+
+* Four long-channel inverters, 0.35 to 0.8 ns over the corners, supplies and temperatures.
+.subckt det_delay A Y VDD VSS
+xn1 a1 A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xp1 a1 A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xn2 a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xp2 a2 a1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xn3 a3 a2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xp3 a3 a2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xn4 Y a3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xp4 Y a3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+.ends det_delay
 
 .subckt det_inv A Y VDD VSS
 xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

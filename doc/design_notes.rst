@@ -95,6 +95,25 @@ Detector
   on-resistance is measured there. The drivers are those of the first cut,
   which read 0.081 % there.
 
+- The PFDs had a dead band. Each output was the AND of one flip-flop with
+  the other's complement, so when VO and QR came within about 0.3 ns of each
+  other the AOI gave a runt that never switched the pump. Mismatch sample 9
+  at the slow corner at -40 C showed it as a held pump current of exactly
+  zero from 12.56 to 12.65 MHz. Its VO edges led QR by 0.08 to 0.15 ns on
+  rising edges and lagged by about 0.29 ns on falling edges, and neither
+  UP nor DN pulsed. A loop that holds anywhere in such a band reads
+  anywhere in it, about 0.7 % of F or 2 C there. UP and DN now start at
+  their own edges and both end one delay (four long-channel inverters,
+  0.35 to 0.8 ns) after the later edge, as in a PFD with a reset delay. The
+  same sample then read +0.58 nA at 12.50 MHz and -1.0 nA at 12.60 MHz
+  with both outputs pulsing on every edge (lock-point trials on the
+  schematic, with a 1.0 to 2.6 ns delay that was then shortened so that the
+  shorter side stays under the 2 ns that ``det_polarity`` allows).
+  With the delay in place ``det_polarity`` stopped at the slow corner with
+  "timestep too small", once in each of its two frequency cases with a
+  2 ns step limit and again with 1 ns. With 0.5 ns it ran through and met
+  both rows, so its transients now use 0.5 ns.
+
 Charge pump
 -----------
 
@@ -125,6 +144,28 @@ Charge pump
   corner, 0.08 and 0.03 fC at typical. The change of the lock shift that
   follows is 66 ps at typical, 81 ps at the slow corner and 284 ps at the
   fast corner. Open, with the supply rows.
+- With the 4/2 um cascode, ``cp_charge`` read 41, 94 and 204 ps at typical,
+  the slow corner and the fast corner. At the fast corner the UP excess was
+  0.34 fC at 1.08 V and 0.12 fC at 1.32 V, and about the same for 5, 20 and
+  40 ns pulses, so it is a charge per pulse and not a current error. During
+  a 20 ns UP pulse the idle node sagged by 42 mV, because the 1 uA follower
+  must source the steered-away UP current, and it had not recovered when
+  the next pulse came. Recorded attempts at the fast corner: full-size
+  dummy switches on VINT on both sides, 207 ps; UP switches 0.26 um long,
+  183 ps; follower tail 2 uA, 38 ps (44 ps at typical); 3 uA, 210 ps (the
+  UP excess turned to -0.21 fC at 1.08 V); UP cascode 2/2 um, 140 ps; UP
+  cascode 1/2 um, 89 ps. The UP cascode at 1/2 um with the 2 uA tail reads
+  29, 100 and 15 ps, and was taken. The DN side is what is left. Its excess
+  rises from about 0 to 0.04 fC at typical and from -0.024 to 0.064 fC at
+  the slow corner from 1.08 V to 1.32 V. A half-size or full-size dummy on
+  VINT changed nothing, a 1/2 um DN cascode made it worse (50 and 113 ps),
+  and driving the DN switch through one more inverter, so that both sides
+  see one inverter delay, overshot to -0.1 fC at 1.32 V (91, 45 and 76 ps).
+  The DN switch's gate threshold sits near VDD at the slow corner, so the
+  point in each edge where it switches moves with VDD. Open.
+- After that change the ``cp`` bench stopped at the slow corner at -40 C
+  with "timestep too small" as PM rose at 0.5 us. Its transient now caps
+  the step at 2 ns.
 
 Lock point
 ----------
