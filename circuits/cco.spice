@@ -24,9 +24,19 @@ xs6 a5 b5 a6 b6 rail VSS ccostage
 xs7 a6 b6 a7 b7 rail VSS ccostage
 xs8 a7 b7 a8 b8 rail VSS ccostage
 
-* Stage 0 is held while disabled so the ring restarts the same way.
-xholda a0 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xholdb b0 EN rail rail sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* START HOLD
+* a0 and b1 are held low until the rail has come up, so the halves start apart. Below the NMOS
+* threshold every ring node sits near the rail, and a hold released at EN with the rail still
+* at 0 V let both halves start equal, which at -40 C ran in step for microseconds. The hold ends
+* when a copy of the rail current has discharged the hold node, so it tracks the rail's own
+* charging at every current.
+xhpre hold EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xhcopy hn ICTRL VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xhdiode hn hn VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xhsink hold hn VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xhcap hold VSS cap_cmim w=8u l=8u
+xholda a0 hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xholdb b1 hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * OUTPUT COMPARATOR
 * The ring halves swing only up to the rail, so a PMOS pair reads them and its two branch currents
