@@ -100,4 +100,12 @@ xi3n QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 xi3p QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xt4n QB CLKB s1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xt4p QB CLK s1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* STATE CAPACITORS
+* About 20 fF on each stored node. Without them ngspice, at a 1 ns step limit, let a Newton
+* iterate of the clock edge load D into a closed master, and the counter skipped states.
+xcm1 m1 VSS cap_cmim w=3.6u l=3.6u
+xcm2 m2 VSS cap_cmim w=3.6u l=3.6u
+xcs1 s1 VSS cap_cmim w=3.6u l=3.6u
+xcq Q VSS cap_cmim w=3.6u l=3.6u
 .ends clkgen_flop
