@@ -40,8 +40,8 @@ meas tran vsup find v(vdd) at=1u
 let vh = vsup/2
 
 * FREQUENCY OVER TWO PERIODS AT 0.4 AND 0.5 V AND THREE AT 0.7 V, AFTER EACH WINDOW SETTLES
-* The step from 0.4 V to 0.5 V takes up to 3.5 us to settle at the fast corner at -40 C, because
-* the unit mirror gate is slow at the floor current. A window whose edges are missing keeps its frequency at zero.
+* The step from 0.4 V to 0.5 V settles slowest at the fast corner at -40 C, where the unit mirror
+* starts from nearly off. A window whose edges are missing keeps its frequency at zero.
 let fwin = 0*vector(4)
 let start = vector(4)
 let start[0] = 0.3e-6
