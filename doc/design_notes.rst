@@ -219,6 +219,111 @@ Transconductor and CCO
   failed to measure was printed as a frequency. The benches now start from
   ``0*vector(n)``.
 
+- At -40 C the ring ran with its two halves in step. Stage 0 was held
+  while EN was low, but the rail was drained at the same time, so every
+  ring node sat at 0 V and both halves started equal when EN released the
+  hold. Below the NMOS threshold every ring node also sits near the rail,
+  whatever its input. In a scratch run of gm and cco at the slow corner at
+  -40 C (preset, code 63) a4 and b4 stayed within 1 mV of each other until
+  the end of the run at 1.5 us, and F toggled on their small difference.
+  This was the startup failure at -40 C and, with the mismatch of sample 3,
+  the likely reason why loop_model found no running code there. a0 and b1
+  are now held low until a copy of the rail current (0.3/1 um against the
+  rail's 1/1 um) has discharged 96 fF from VDD, so the hold ends after the
+  rail has come up at any current, and eight of the nine stages start
+  complementary. A PMOS hold of b0 to the rail was tried first. It could
+  not hold b0 while the rail was below the NMOS threshold (b0 fell to 5 mV
+  at a 0.34 V rail), so b1 is held by an NMOS instead. The same scratch run
+  now splits the halves at 0.77 us, before the first full ring period.
+- Wider cross-coupled PMOS (1/0.5 um) were tried with the hold. They cut
+  the ring's frequency exponent at high current, and F(0.7 V)/F(0.5 V) at
+  the slow corner at 125 C fell to 1.88 (``tu2_slow_125``), so the
+  0.5/1 um pair stays.
+- The floor was 70 to 85 nA at every corner, and the ring ran at 0.2 MHz on
+  it at the slow corner at -40 C (scratch run), too slow to give three F
+  edges in the startup bench's 8 us. Its devices are twice as wide now
+  (about 0.17 uA), which gives 1.1 to 1.2 MHz there in the scratch run.
+- VREF followed rppd and its bias mirror (0.433 to 0.581 V over the
+  corners), and the tuning rows are taken at fixed VINT. At the slow corner
+  at 125 C 0.5 V sat 67 mV above the preset, and at the fast corner at
+  -40 C 81 mV below it, where only 0.26 uA reached ICTRL. VREF is now
+  720/1728 of VDD from two rppd resistors, which is 0.500 V at 1.2 V, 0.449 V
+  at the slow corner and 0.550 V at the fast corner, at both temperature
+  ends. The PMOS bias branch that fed the old reference is gone, and the
+  divider draws about the same 1.4 uA.
+- The pair's VREF side now has nine 2/1 um devices and nine times the tail,
+  so a tenth of the whole tail flows at VINT = VREF. The current at the
+  preset is unchanged (the VINT side keeps its 0.3 uA), and the range above
+  it grows from 6 to 10 times. This adds about 1.2 uA of supply current.
+- With the gates of the units at 0 V, the 0.5/8 um units leaked 0.44 uA into
+  ICTRL at the fast corner at 125 C (code 32), which set F(0.4 V) there.
+  The units' gate area also set the step response of the unit mirror at the
+  fast corner at -40 C, where the mirror starts from nearly off at 0.4 V.
+  Units of 0.3/16 um halved the leak but left band_step at 3.71 % at the
+  fast corner at -40 C (``tu2_fast_-40``). Units of 0.3/8 um gave 0.98 %
+  there but tuning_low at the fast corner at 125 C came to 0.547
+  (``tuning3_fast_-40``, ``tuning3_fast_125``). The units are now
+  0.3/12 um.
+- Attempts at the rows that were open, all from the schematic, each run
+  under ``build/design/cco/`` at the corner and temperature named:
+
+  - tuning_high at the slow corner at 125 C: 1.78 before, 1.878 with the
+    wide cross-coupling and 0.3/16 um units (``tu2_slow_125``), 2.085 with
+    0.5/1 um coupling and 0.3/8 um units (``tuning3_slow_125``), 2.034 as
+    drawn (``tuning4_slow_125``).
+  - band_step at the fast corner at -40 C: 5.94 % before, 3.71 %
+    (``tu2_fast_-40``), 0.98 % (``tuning3_fast_-40``), 1.34 % as drawn
+    (``tuning4_fast_-40``).
+  - startup at -40 C: with the hold and the old floor the main ring passed
+    its check at typical and the slow corner, but the floor ring gave no
+    third edge, so the row had no value (``su1_tt_m40``,
+    ``su1_slow_m40``). With the wider floor it passed at both
+    (``startup2_tt_-40``, ``startup2_slow_-40``), and as drawn at every
+    corner and both ends (``startup4_*``).
+
+- As drawn, the tuning bench gives F(0.4 V)/F(0.5 V) of 0.199 and 0.420 at
+  typical (-40 C and 125 C), 0.232 and 0.441 at the slow corner and 0.333
+  and 0.493 at the fast corner, F(0.7 V)/F(0.5 V) of 3.62 and 2.35, 2.53
+  and 2.03, 6.26 and 2.65, and band steps of 1.11 and 0.89 %, 1.08 and
+  0.98 %, 1.34 and 0.91 % (``tuning4_*``). The startup bench passes at all
+  six, with the floor ring at 0.60 to 1.23 MHz (``startup4_*``).
+- cco_range as drawn gives 42.3 MHz at code 63 and 0.7 V at the slow corner
+  at -40 C (``cco_range4_slow_-40``) and 3.19 MHz at code 0 and 0.4 V at
+  the fast corner at 125 C (``cco_range4_fast_125``). F at the preset is
+  4.66 to 9.96 MHz over the codes at the slow corner at -40 C, and 8.36 to
+  13.8 MHz at the fast corner at 125 C, so code 0 there is still 2 % above
+  the 8.2 MHz target. The search then ends at code 0 and the model locks
+  at VINT = 0.404 V (``loop_model4_fast_125``), where the release, recovery,
+  band-hold and supply-step cases do not lock. About 7 % less current at
+  the preset would centre the band. Open.
+- The ring on the floor runs at 0.6 to 1.2 MHz, below the model bench's
+  2 MHz detection, so the model still takes the ring as stopped at
+  VINT = 0 V and the recovery case does not lock. Open.
+
+Clock generator
+---------------
+
+- loop_model found 4, 3, 4 and 2 F edges per P period at the fast corner at
+  125 C. A scratch run of gm, cco, clkgen and the bridge at that corner,
+  with the model bench's 1 ns step limit, showed clean F edges from 0 to
+  1.32 V, but the master latch of the first flip-flop flipped while its
+  input gate was closed (m1 rose from 0 to 1.07 V in one 0.17 ns step with
+  F steady high). With a 0.1 ns step limit the counter divided by four. The
+  restoring ngspice build failed the same way at 1 ns, so the cause is not
+  the retry fault. Most likely the Newton iterates of a step taken while
+  the restorer's output crosses the inverter threshold swing the clock
+  nodes and load D into the closed latch, which then converges in its
+  other state. About
+  20 fF of cap_cmim on each stored node (m1, m2, s1 and Q) now hold the
+  states through such steps. The scratch run then gave four F edges in
+  every P period at codes 63 and 32 until ngspice stopped it with "timestep
+  too small" at 1.9 us, and loop_model at the fast corner at 125 C gave
+  ``divider_ok = 1`` (``lm1_fast_125``). With the present gm and cco it
+  gives ``divider_ok = 1`` at the fast corner at 125 C and the slow corner
+  at -40 C (``loop_model4_fast_125``, ``loop_model4_slow_-40``).
+- The capacitors load each flip-flop with about 80 fF more, which adds
+  about 0.5 uA of supply current with F at 10 MHz.
+
 Loop model
 ----------
 
