@@ -226,8 +226,8 @@ Transconductor and CCO
   whatever its input. In a scratch run of gm and cco at the slow corner at
   -40 C (preset, code 63) a4 and b4 stayed within 1 mV of each other until
   the end of the run at 1.5 us, and F toggled on their small difference.
-  This was the startup failure at -40 C and, with the mismatch of sample 3,
-  the likely reason why loop_model found no running code there. a0 and b1
+  This was the startup failure at -40 C and probably the reason why
+  loop_model found no running code for mismatch sample 3 there. a0 and b1
   are now held low until a copy of the rail current (0.3/1 um against the
   rail's 1/1 um) has discharged 96 fF from VDD, so the hold ends after the
   rail has come up at any current, and eight of the nine stages start
@@ -299,6 +299,15 @@ Transconductor and CCO
 - The ring on the floor runs at 0.6 to 1.2 MHz, below the model bench's
   2 MHz detection, so the model still takes the ring as stopped at
   VINT = 0 V and the recovery case does not lock. Open.
+- loop_model at the slow corner at -40 C with three mismatch samples
+  (``loop_model4_slow_-40_mc3``, samples 1 to 3 of the ten that the row
+  takes) locks every sample in 26.5 to 35.0 us, sample 3 included, with the
+  ring at 6.0 MHz at code 32 at the preset. Samples 4 to 10 were not run.
+  In every sample and at the nominal corner the ring gives no F edge at
+  code 63 in the bench's first judged window, because gm and cco take
+  about 1.1 us from EN to the first ring period there. The unit mirror's
+  gate, not the start hold, sets that time (a hold capacitor of 5 um
+  instead of 8 um moved the first period by 75 ns in a scratch run). Open.
 
 Clock generator
 ---------------
