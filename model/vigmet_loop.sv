@@ -12,6 +12,7 @@ module vigmet_loop (
   // Every block figure is read from a file ("name value" lines, "tune CODE VINT F_MHZ",
   // "pump VINT IUP_UA IDN_UA"), so that one compiled model serves every corner.
   localparam int MAX_POINTS = 64;
+  localparam int MAX_DIVIDE = 512;
   localparam real STEP = 1.0;           // ns, step of the ring phase
   localparam real UNSET = -1.0e30;
 
@@ -36,6 +37,8 @@ module vigmet_loop (
   real tune_vint [MAX_POINTS];
   real tune_f    [MAX_POINTS];
   int  pump_count;
+  int  divide_count;                    // 0 for an exact divide-by-4
+  int  divide_step [MAX_DIVIDE];        // counter states advanced on each F edge
   real pump_vint [MAX_POINTS];
   real pump_up   [MAX_POINTS];
   real pump_dn   [MAX_POINTS];
@@ -50,6 +53,7 @@ module vigmet_loop (
     if (file == 0) $fatal(1, "model: cannot open %s", parameter_file);
     tune_count = 0;
     pump_count = 0;
+    divide_count = 0;
     vdd = UNSET;
     bridge_tau = UNSET;
     bridge_step = UNSET;
@@ -85,6 +89,11 @@ module vigmet_loop (
         pump_up[pump_count]   = b;
         pump_dn[pump_count]   = c;
         pump_count++;
+      end else if (key == "divide") begin
+        if (fields != 2 || divide_count == MAX_DIVIDE || a < 0.0 || a > 3.0 || a != $floor(a))
+          $fatal(1, "model: bad divide line: %s", line);
+        divide_step[divide_count] = $rtoi(a);
+        divide_count++;
       end else begin
         if (fields != 2) $fatal(1, "model: bad line: %s", line);
         if (key == "vdd") vdd = a;
@@ -317,16 +326,27 @@ module vigmet_loop (
 
   // DIVIDER
   // Johnson counter: P rises, QR rises one F period later, then P and QR fall.
+  // A divide pattern, measured on the transistor clkgen, gives the states advanced
+  // on each F edge from the first rising edge on, and is repeated.
   logic qa, qb;
   logic p, pm, qr;
+  int   count_state;
+  int   divide_index;
 
-  always @(posedge f or negedge en)
-    if (!en) begin
+  always @(posedge f or negedge f or negedge en)
+    if (en !== 1'b1) begin
+      count_state = 0;
+      divide_index = 0;
       qa <= 1'b0;
       qb <= 1'b0;
     end else begin
-      qa <= !qb;
-      qb <= qa;
+      if (divide_count == 0) count_state = (count_state + (f ? 1 : 0)) % 4;
+      else begin
+        count_state = (count_state + divide_step[divide_index]) % 4;
+        divide_index = (divide_index + 1) % divide_count;
+      end
+      qa <= (count_state == 1 || count_state == 2);
+      qb <= (count_state == 2 || count_state == 3);
     end
 
   always @(qa) begin
@@ -338,6 +358,7 @@ module vigmet_loop (
 
   initial begin
     qa = 1'b0; qb = 1'b0;
+    count_state = 0; divide_index = 0;
     p  = 1'b0; pm = 1'b0; qr = 1'b0;
   end
 
