@@ -68,3 +68,98 @@ def test_update_gain_of_the_first_cut():
     # pulse, and the first cut's transistors gave 82 ns of error per unit ln F
     gain = model_bench.update_gain(parameters, 32, 0.48, 4000.0 / 7.8)
     assert gain == pytest.approx(4.82 * 1.1e-3 * 82.0, rel=0.1)
+
+
+# DIVIDER
+def counter_waves(steps, period=100.0, vdd=1.2):
+    """F, P and QR of a counter that advances by the given states on each F edge,
+    the first edge rising at one period."""
+    edges = [period + period / 2 * k for k in range(len(steps))]
+    time = np.arange(0.0, edges[-1] + period, 0.05)
+    f = np.where(((time - period) % period < period / 2) & (time >= period), vdd, 0.0)
+    state, p, qr = 0, np.zeros_like(time), np.zeros_like(time)
+    for step, edge in zip(steps, edges):
+        state = (state + step) % 4
+        after = time >= edge + 1.0
+        p[after] = vdd if state in (1, 2) else 0.0
+        qr[after] = vdd if state in (2, 3) else 0.0
+    return time, {"v(f)": f, "v(p)": p, "v(qr)": qr}
+
+
+def test_divide_pattern_of_an_exact_counter():
+    time, run = counter_waves([1, 0] * 12)
+    assert set(model_bench.divide_pattern(time, run, 1.2, 0.0)) <= {0, 1}
+    assert model_bench.divide_pattern(time, run, 1.2, 0.0)[:4] == [1, 0, 1, 0]
+
+
+def test_divide_pattern_of_a_racing_counter():
+    steps = [1, 0, 2, 1, 1, 0, 3, 0] * 3
+    time, run = counter_waves(steps)
+    pattern = model_bench.divide_pattern(time, run, 1.2, 0.0)
+    # the first rising edge starts the pattern, so it reads from the second rising edge on
+    assert pattern[:6] == steps[2:8]
+
+
+def test_divide_pattern_needs_edges():
+    time = np.linspace(0.0, 100.0, 101)
+    run = {"v(f)": np.zeros_like(time), "v(p)": np.zeros_like(time), "v(qr)": np.zeros_like(time)}
+    assert model_bench.divide_pattern(time, run, 1.2, 0.0) == []
+
+
+def test_model_refuses_a_divide_step_above_three(tmp_path):
+    source = os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")
+    params = tmp_path / "bad.params"
+    params.write_text(open(source).read() + "divide 4\n")
+    binary = loopmodel.compile_model(str(tmp_path))
+    with pytest.raises(loopmodel.MeasureError):
+        loopmodel.run_model(binary, str(params), str(tmp_path / "run.rec"), 5.0)
+
+
+def test_model_divide_pattern_sets_the_drive_frequency(tmp_path):
+    source = open(os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")).read()
+    source = "".join(line for line in source.splitlines(keepends=True) if not line.startswith("divide"))
+    binary = loopmodel.compile_model(str(tmp_path))
+    periods = {}
+    # one state on every second rising edge divides by eight, so F locks twice as fast
+    for name, pattern in (("default", ""), ("by4", "divide 1\ndivide 0\n"),
+                          ("by8", "divide 1\ndivide 0\ndivide 0\ndivide 0\n")):
+        params = tmp_path / f"{name}.params"
+        params.write_text(source + pattern)
+        record = loopmodel.run_model(binary, str(params), str(tmp_path / f"{name}.rec"), 30.0, code=32,
+                                     loop_en_us=4.0, en_us=1.0)
+        result = loopmodel.lock_figures(record)
+        assert result["locked"] == 1, name
+        periods[name] = result["period_ns"]
+    assert periods["by4"] == pytest.approx(periods["default"], rel=1e-3)
+    assert periods["by8"] == pytest.approx(0.5 * periods["by4"], rel=0.03)
+
+
+def test_full_edges_skip_a_runt():
+    time = np.arange(0.0, 10.0, 0.01)
+    value = np.zeros_like(time)
+    value[(time > 1.0) & (time < 2.0)] = 1.2         # full pulse
+    value[(time > 4.0) & (time < 4.5)] = 0.7         # runt, above VDD/2 but not 0.8 VDD
+    value[(time > 6.0) & (time < 7.0)] = 1.2         # full pulse
+    edges = model_bench.full_edges(time, value, 1.2)
+    assert list(np.round(edges, 2)) == [1.0, 6.0]
+    assert len(model_bench.crossings(time, value, 0.6, True)) == 3
+
+
+# TUNING TABLE
+def test_tuning_table_takes_the_preset_and_floor_points():
+    down = [(32, 0.7, 20.0), (32, 0.55, 12.0), (32, 0.4, 4.0)]
+    at_preset = [(63, 0.5, 16.0), (32, 0.5, 8.0), (0, 0.5, 2.0)]
+    table, fstop, fstart = model_bench.tuning_table(32, down, [], at_preset, floor=1.5)
+    own = sorted((v, f) for c, v, f in table if c == 32)
+    assert own == [(0.0, 1.5), (0.4, 4.0), (0.5, 8.0), (0.55, 12.0), (0.7, 20.0)]
+    # other codes are the same shape through their own F at the preset
+    assert dict((v, f) for c, v, f in table if c == 63)[0.5] == pytest.approx(16.0)
+    assert dict((v, f) for c, v, f in table if c == 0)[0.7] == pytest.approx(5.0)
+    assert fstop == pytest.approx(0.75)
+
+
+def test_tuning_table_keeps_a_stopped_floor():
+    down = [(32, 0.7, 20.0), (32, 0.55, 12.0), (32, 0.4, 0.0)]
+    table, fstop, _ = model_bench.tuning_table(32, down, [], [(32, 0.5, 8.0)], floor=0.0)
+    assert (32, 0.0, 0.0) in table
+    assert fstop == pytest.approx(4.0)

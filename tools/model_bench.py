@@ -18,11 +18,18 @@ TEMP_ENDS = (-40.0, 125.0)
 SEARCH_CODES = (63, 32, 0)                       # highest first, so that the ring starts
 # VINT points of the tuning curve, run down from the top so that the ring runs as far
 # as it can, then up again to find where a stopped ring starts
-SWEEP_DOWN = (0.85, 0.7, 0.55, 0.45, 0.35, 0.0)
-SWEEP_UP = (0.45, 0.55)
-SWEEP_SHORT = (0.85, 0.65, 0.45)
+SWEEP_DOWN = (0.75, 0.6, 0.5, 0.42, 0.35)
+SWEEP_UP = (0.45,)
+SWEEP_SETTLE = 0.6                               # us, ring start at the top point
+SWEEP_SHORT = (0.7, 0.55, 0.5, 0.4)
 PUMP_POINTS = (0.15, 0.4, 0.55, 0.7)            # V, VINT points of the pump currents
-WINDOW = 0.4                                     # us, one tuning point
+WINDOW = 0.8                                     # us, one tuning point, judged over its second half
+SEARCH_WINDOW = 0.5                              # us, one code at the preset
+SETTLE = 1.2                                     # us, ring start from EN before the first point
+# A larger time step lets the solver run through the counter's clock skew, and the
+# counter then miscounts on transistors that divide by four exactly at this step.
+DIVIDER_STEP = 0.2                               # ns, largest time step of the divider run
+SWEEP_STEP = 2.0                                 # ns, largest time step of the ring alone
 RELEASE_PHASES = 8
 RETRY_OPTIONS = ("", ".option maxord=1", ".option method=trap", ".option reltol=1e-4 maxord=1")
 STOP_MAIN = 40.0                                 # us, the specification's lock time
@@ -118,6 +125,26 @@ def crossings(time, value, level, rising):
     return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
 
 
+def full_edges(time, value, vdd):
+    """Rising crossings of VDD/2 by edges that swing from below 0.2 VDD to above
+    0.8 VDD, so that a runt from a ring that is starting or stalling is not counted."""
+    rises = crossings(time, value, vdd / 2, True)
+    lows = crossings(time, value, 0.2 * vdd, False)
+    highs = crossings(time, value, 0.8 * vdd, True)
+    edges, armed = [], value[0] < 0.2 * vdd
+    events = sorted([(t, 0) for t in lows] + [(t, 1) for t in rises] + [(t, 2) for t in highs])
+    pending = None
+    for t, kind in events:
+        if kind == 0:
+            armed, pending = True, None
+        elif kind == 1 and armed:
+            pending = t
+        elif kind == 2 and pending is not None:
+            edges.append(pending)
+            armed, pending = False, None
+    return np.array(edges)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}u {v:.6g}" for t, v in points) + ")"
 
@@ -141,15 +168,17 @@ xwp p 0 cparasitic c=12f
 xwpb pb 0 cparasitic c=12f
 """
 
-def tuning(setting, name, windows, temp, vdd, divider=False, preset=False):
+def tuning(setting, name, windows, temp, vdd, divider=False, preset=False, settle=SWEEP_SETTLE, step=SWEEP_STEP,
+           window=WINDOW):
     """F at each (code, VINT) window, 0 where the ring does not run. With the divider,
     clkgen is driven by the ring itself and loaded with the bridge, and the F edges
-    in each P period are counted."""
+    in each P period and the counter states advanced on each F edge are counted."""
     # EN rises after the operating point, so the ring starts from its reset state as
     # it does at power-up, in a first window that is not judged. Low points run slowly
-    # and get a longer window.
+    # and the ring's current settles slowly there, so they get longer windows. At -40 C
+    # the ring's frequency still moved 0.4 us after a VINT step.
     windows = [windows[0]] + list(windows)
-    holds = [2 * WINDOW if v < 0.25 or index == 0 else WINDOW for index, (_, v) in enumerate(windows)]
+    holds = [settle if index == 0 else 2 * window if v < 0.25 else window for index, (_, v) in enumerate(windows)]
     starts = np.concatenate([[0.0], np.cumsum(holds)])
     stop = float(starts[-1])
     vint = pwl(held([v for _, v in windows], holds))
@@ -180,26 +209,26 @@ xfout fout f vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(f) v(vref){{divider_save}}
-tran 1n {stop:g}u
+tran {step:g}n {stop:g}u
 wrdata {{data}} {{columns}}
 .endc
 """
     # at the preset VINT is tied to the gm's own reference, as the pump's follower holds it
     vint_lines = "rv vref vint 1k" if preset else f"vv vs 0 {vint}\nrv vs vint 1k"
     body = body.replace("{vint_lines}", vint_lines)
-    columns = ["v(f)", "v(vref)"] + (["v(p)"] if divider else [])
-    body = body.replace("{divider_save}", " v(p)" if divider else "").replace("{divider_lines}", DIVIDER if divider else "")
+    columns = ["v(f)", "v(vref)"] + (["v(p)", "v(qr)"] if divider else [])
+    body = body.replace("{divider_save}", " v(p) v(qr)" if divider else "").replace("{divider_lines}", DIVIDER if divider else "")
     run = simulate(setting, name, "tuning curve of gm and cco", body, temp, vdd, columns)
     time = run["time"] * 1e6
-    edges = crossings(time, run["v(f)"], vdd / 2, True)
+    edges = full_edges(time, run["v(f)"], vdd)
     results = []
     for index, (code, v) in enumerate(windows):
-        start, end = starts[index] + 0.25 * holds[index], starts[index + 1]
+        start, end = starts[index] + 0.5 * holds[index], starts[index + 1]
         inside = edges[(edges > start) & (edges <= end)]
         if index == 0:
             continue
-        # Fewer than two edges in the judged part means below about 2 MHz, which is
-        # taken as a stopped ring.
+        # Fewer than two edges in the judged half (below 1.25 MHz at the lowest points,
+        # 2.5 MHz elsewhere and 4 MHz in the search) is taken as a stopped ring.
         f_mhz = (len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 2 else 0.0
         results.append((code, v, f_mhz))
     inside = (time > starts[1] + 0.5 * holds[1]) & (time <= starts[2])
@@ -212,7 +241,25 @@ wrdata {{data}} {{columns}}
     marks = crossings(time, run["v(p)"], vdd / 2, True)
     marks = marks[marks > starts[1]]
     counts = [int(np.count_nonzero((edges > a + 0.001) & (edges <= b + 0.001))) for a, b in zip(marks[:-1], marks[1:])]
-    return results, vref, counts
+    return results, vref, counts, divide_pattern(time, run, vdd, starts[1])
+
+
+def divide_pattern(time, run, vdd, start):
+    """Counter states advanced on each F edge from the first rising edge after start,
+    read from P and QR. The QR replica lags by a few ns, so each state is read just
+    before the next F edge."""
+    rising = crossings(time, run["v(f)"], vdd / 2, True)
+    rising = rising[rising > start]
+    if len(rising) < 3:
+        return []
+    falling = crossings(time, run["v(f)"], vdd / 2, False)
+    edges = np.sort(np.concatenate([rising, falling[falling > rising[0]]]))
+    marks = 0.5 * (edges[:-1] + edges[1:]) + 0.4 * np.diff(edges)
+    index = {(0, 0): 0, (1, 0): 1, (1, 1): 2, (0, 1): 3}
+    states = [index[(int(np.interp(m, time, run["v(p)"]) > vdd / 2), int(np.interp(m, time, run["v(qr)"]) > vdd / 2))]
+              for m in marks]
+    steps = [(b - a) % 4 for a, b in zip(states[:-1], states[1:])][1:]
+    return steps[:len(steps) // 2 * 2]
 
 
 # PUMP
@@ -423,7 +470,7 @@ def path(setting, drive_period, temp, vdd):
     stand clear: delays from F to P, PM and QR, the bridge crossing, and the
     crossing-to-PFD delay that makes the measured pulses."""
     f_period = drive_period / 4
-    drives = 4
+    drives = 3
     stop = 20.0 + drives * drive_period + 20.0
     body = f"""
 .include {loopmodel.ROOT}/circuits/core.spice
@@ -511,10 +558,15 @@ wrdata {{data}} {{columns}}
 
 
 # TUNING TABLE
-def tuning_table(code, down, up, at_preset):
-    """Running curve at the code found, the same shape scaled to F at the preset of
-    every other searched code, and the ring's stop and start frequencies."""
-    curve = sorted((v, f) for _, v, f in down)
+def tuning_table(code, down, up, at_preset, floor=None):
+    """Running curve at the code found, with F at the preset and F at VINT = 0 V
+    started by EN where they were measured, the same shape scaled to F at the preset
+    of every other searched code, and the ring's stop and start frequencies."""
+    points = {v: f for _, v, f in down}
+    points.update({v: f for other, v, f in at_preset if other == code and f > 0})
+    if floor is not None:
+        points[0.0] = floor
+    curve = sorted(points.items())
     running = [(v, f) for v, f in curve if f > 0]
     if len(running) < 2:
         raise BenchError(f"the ring runs at fewer than two VINT points at code {code}")
@@ -533,7 +585,7 @@ def tuning_table(code, down, up, at_preset):
 
 
 # PARAMETER FILES
-def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, cco_fstart, cco_tau=20.0):
+def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, cco_fstart, cco_tau=20.0, divide=()):
     running = [f for _, _, f in curve if f > 0]
     if not running:
         raise BenchError("the ring never runs on the tuning curve")
@@ -558,6 +610,7 @@ def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, 
     ]
     lines += [f"pump {v:.6g} {i_up:.6g} {i_dn:.6g}" for v, i_up, i_dn in pump_fit["table"]]
     lines += [f"tune {code} {v:.6g} {f:.6g}" for code, v, f in curve]
+    lines += [f"divide {step}" for step in divide]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -611,7 +664,7 @@ def conditions(setting, code, temp, vdd):
     from this corner."""
     bridge_fit = bridge(setting, temp, vdd)
     sweep, _ = tuning(setting, f"sweep_{temp:g}_{vdd:g}", [(code, v) for v in SWEEP_SHORT], temp, vdd)
-    return bridge_fit, tuning_table(code, sweep, [], [])
+    return bridge_fit, sweep, tuning_table(code, sweep, [], [])
 
 
 def main():
@@ -626,8 +679,9 @@ def main():
     bridge_fit = bridge(setting, temp, vdd)
     lock_period = lock_drive_period(bridge_fit["bridge_tau"], bridge_fit["bridge_step"])
     timing = path(setting, 1.15 * lock_period, temp, vdd)
-    search_curve, vref, counts = tuning(setting, "search", [(code, 0.5) for code in SEARCH_CODES], temp, vdd,
-                                        divider=True, preset=True)
+    search_curve, vref, counts, divide = tuning(setting, "search", [(code, 0.5) for code in SEARCH_CODES], temp, vdd,
+                                                divider=True, preset=True, settle=SETTLE, step=DIVIDER_STEP,
+                                                window=SEARCH_WINDOW)
     pump_fit = pump(setting, vref, temp, vdd)
     figures = {}
     if counts:
@@ -646,9 +700,16 @@ def main():
     figures["c_int_pf"] = pump_fit["c_int"]
     figures["i_up_ua"] = float(np.interp(0.55, [p[0] for p in pump_fit["table"]], [p[1] for p in pump_fit["table"]]))
     figures["i_dn_ua"] = float(np.interp(0.55, [p[0] for p in pump_fit["table"]], [p[2] for p in pump_fit["table"]]))
-    if not figures.get("divider_ok", 1):
-        notes.append("clkgen driven by the ring does not divide by four, which the model's divider cannot stand for, "
-                     "so no loop figure is printed")
+    # A divider that miscounts is carried into the model as the states that the
+    # transistor counter advanced on each F edge.
+    if figures.get("divider_ok", 1):
+        divide = ()
+    elif divide:
+        notes.append(f"clkgen driven by the ring does not divide by four; the model repeats its measured "
+                     f"states per F edge: {' '.join(map(str, divide))}")
+    else:
+        notes.append("clkgen driven by the ring does not divide by four and too few F edges were seen to carry "
+                     "its pattern into the model, so no loop figure is printed")
         return finish(figures, notes, usage_before)
 
     if not any(f > 0 for _, _, f in search_curve):
@@ -660,7 +721,7 @@ def main():
     binary = loopmodel.compile_model(folder)
     first = os.path.join(folder, "search.params")
     lowest = min([f for _, _, f in search_curve if f > 0], default=0.0)
-    write_parameters(first, vdd, bridge_fit, timing, pump_fit, search_curve, 0.5 * lowest, 0.5 * lowest)
+    write_parameters(first, vdd, bridge_fit, timing, pump_fit, search_curve, 0.5 * lowest, 0.5 * lowest, divide=divide)
     record = loopmodel.run_model(binary, first, os.path.join(folder, "search.rec"), 80.0, vint0=0.0)
     closes = [event for event in record["closes"] if event[1] == 1]
     if not closes:
@@ -668,16 +729,30 @@ def main():
     code = closes[0][2]
 
     # MAIN RUN FROM EN
-    sweep, _ = tuning(setting, "sweep", [(code, v) for v in SWEEP_DOWN + SWEEP_UP], temp, vdd)
-    curve, fstop, fstart = tuning_table(code, sweep[:len(SWEEP_DOWN)], sweep[len(SWEEP_DOWN):], search_curve)
-    notes.append(f"tuning at code {code}: {[(v, round(f, 3)) for _, v, f in sweep]} MHz, "
-                 f"ring stops below {fstop:.3f} MHz and starts above {fstart:.3f} MHz")
+    # The curve is swept at the code that the search found. Where the main run finds
+    # another code, that code is swept and the main run repeated once, so that the
+    # cases below hold a measured curve and not a scaled one.
     main_params = os.path.join(folder, "loop.params")
-    write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart)
-    record = loopmodel.run_model(binary, main_params, os.path.join(folder, "main.rec"), STOP_MAIN, vint0=0.0)
-    result = loopmodel.lock_figures(record, vint_range=measured_range(main_params))
-    if result.get("code", code) != code:
-        notes.append(f"the main run found code {result['code']}, whose curve is scaled from code {code}")
+    # The second sweep takes the short points only, to stay within the bench's time.
+    for attempt in range(2):
+        down, up = (SWEEP_DOWN, SWEEP_UP) if attempt == 0 else (SWEEP_SHORT, ())
+        sweep, _ = tuning(setting, f"sweep_{code}", [(code, v) for v in down + up], temp, vdd)
+        floor, _ = tuning(setting, f"floor_{code}", [(code, 0.0)], temp, vdd)
+        curve, fstop, fstart = tuning_table(code, sweep[:len(down)], sweep[len(down):], search_curve,
+                                            floor=floor[0][2])
+        notes.append(f"tuning at code {code}: {[(v, round(f, 3)) for _, v, f in sweep]} MHz, "
+                     f"{floor[0][2]:.3f} MHz at 0 V started by EN, "
+                     f"ring stops below {fstop:.3f} MHz and starts above {fstart:.3f} MHz")
+        write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart, divide=divide)
+        record = loopmodel.run_model(binary, main_params, os.path.join(folder, "main.rec"), STOP_MAIN, vint0=0.0)
+        result = loopmodel.lock_figures(record, vint_range=measured_range(main_params))
+        if result.get("code", code) == code:
+            break
+        notes.append(f"the main run found code {result['code']}, whose curve was scaled from code {code}")
+        if attempt == 0:
+            code = result["code"]
+    swept = code
+    figures["floor_mhz"] = floor[0][2]
     figures["locked"] = result["locked"]
     figures["code"] = result.get("code", code)
     if not result["locked"]:
@@ -687,11 +762,8 @@ def main():
         figures[name] = result[name]
     drive = 4 * result["period_ns"]
     parameters = dict(bridge_fit, c_int=pump_fit["c_int"], pump=pump_fit["table"], curve=curve)
-    figures["update_gain"] = update_gain(parameters, code, result["vint_lock_v"], drive)
+    figures["update_gain"] = update_gain(parameters, swept, result["vint_lock_v"], drive)
 
-    # The other codes' curves are scaled copies of the swept one, so the slope of
-    # ln F taken at the swept code holds for the code the main run found, which the
-    # cases below hold.
     code = result["code"]
 
     def locks(name, params, stop, final_params=None, **settings):
@@ -723,9 +795,11 @@ def main():
 
     # BAND HOLD AT THE OTHER TEMPERATURE END
     other = other_temperature(temp)
-    bridge_other, sweep_other = conditions(setting, code, other, vdd)
+    bridge_other, points, sweep_other = conditions(setting, code, other, vdd)
+    notes.append(f"code {code} at {other:g} C: {[(v, round(f, 3)) for _, v, f in points]} MHz, lock near "
+                 f"F = {4e3 / lock_drive_period(bridge_other['bridge_tau'], bridge_other['bridge_step']):.3f} MHz")
     hold_params = os.path.join(folder, "hold.params")
-    write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other)
+    write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other, divide=divide)
     figures["band_hold_locked"] = locks("band_hold", hold_params, 24.0, code=code, loop_en_us=4.0)
 
     # SUPPLY STEP FROM 1.08 V TO 1.32 V WHILE LOCKED
@@ -734,9 +808,11 @@ def main():
         if abs(level - vdd) < 1e-6:
             supply_params[level] = main_params
             continue
-        bridge_level, sweep_level = conditions(setting, code, temp, level)
+        bridge_level, points, sweep_level = conditions(setting, code, temp, level)
+        notes.append(f"code {code} at {level:g} V: {[(v, round(f, 3)) for _, v, f in points]} MHz, lock near "
+                     f"F = {4e3 / lock_drive_period(bridge_level['bridge_tau'], bridge_level['bridge_step']):.3f} MHz")
         path_level = os.path.join(folder, f"supply_{level:g}.params")
-        write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level)
+        write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level, divide=divide)
         supply_params[level] = path_level
     figures["supply_step_locked"] = locks("supply_step", supply_params[SUPPLY_LOW], 30.0,
                                           final_params=supply_params[SUPPLY_HIGH], code=code, loop_en_us=4.0,
