@@ -222,17 +222,47 @@ Transconductor and CCO
 Loop model
 ----------
 
-- With the first cut's block figures the model settles, so it does not
-  reproduce the first cut's closed-loop run on the restoring build, and the
-  validation test stands as a listed miss. In that run P toggled 183 to
-  331 ns apart against 435 ns, on most F rising edges, even before LOOP_EN.
-  A scratch run of the first cut's gm, cco and clkgen at code 32 gave
-  1, 1, 2, 1, 1, 0, 3, 0, 2, 2, 2, 1 F edges per P period, so the first
-  cut's clkgen did not divide its own CCO's output by four, which the
-  model's ideal divider cannot show. The model bench therefore counts F
-  edges per P period on transistors (``divider_ok``) and prints no loop
-  figure where the divider fails. The dead state does reproduce: the first
-  cut's ring never starts from VINT = 0.3 V on the model.
+- With the first cut's block figures the model settled at VINT 0.48 V, so it
+  did not reproduce the first cut's closed-loop run on the restoring build.
+  That run used ``tran 2n``, so the solver's largest step was 2 ns. A run of
+  the first cut's gm, cco and clkgen (with the bridge as load) at code 32 and
+  VINT held at 0.52 V, on the installed ngspice at typical, 27 C, gave these
+  F edges per P period:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 14 50 18
+
+     * - Largest step
+       - F edges per P period
+       - CPU time
+     * - 2 ns
+       - 2, 2, 1, 1, 2, 1, 2, 1, 1, 1, 3, 1, ... (P toggled 47 to 216 ns
+         apart)
+       - 89 s
+     * - 1 ns
+       - 3, 1, 3 (then "timestep too small" at 1.21 us)
+       - 28 s
+     * - 0.5 ns
+       - 3, 3, 2, 3, 4, 4 (then "timestep too small" at 2.63 us)
+       - 68 s
+     * - 0.2 ns
+       - 4 in every period, P toggled every 218 ns
+       - 242 s
+     * - 0.1 ns
+       - 4 in every period, F 9.17 MHz
+       - 442 s
+
+  So the first cut's clkgen divides its own CCO's output by four. With a
+  large step the solver runs through the counter's clock skew and the
+  counter miscounts, which is what the closed-loop run showed. The model
+  now takes a divide pattern (the counter states advanced on each F edge).
+  With the pattern of the 2 ns run typed into the first cut's case, the
+  model no longer settles: VINT falls to 0.25 to 0.35 V within 1.5 us of
+  LOOP_EN and the ring stops for good, at each of 12 LOOP_EN times from 4.0
+  to 4.41 us. Other runs of the same deck stopped that way, but the
+  documented run's ring restarted and VINT swung up to 0.89 V, so the case
+  stays a listed miss.
 - Icarus lost a ``string`` passed into a task and mishandled ``case`` on
   strings, both silently. The parameter path became a module variable and
   the cases an if chain.
@@ -244,13 +274,118 @@ Loop model
 - A settled period with VINT at 0 V while F was held at the end of the
   tuning table counted as lock. Lock now also needs VINT inside the measured
   tuning points.
+- The bench's divider run used a 1 ns step, and gave 4, 3, 4 and 2 F edges
+  per P period at the fast corner at 125 C. The same deck at 0.1 ns and at
+  0.2 ns gave 4 and 4. The divider run now uses a 0.2 ns step. In both fine
+  runs the ring at code 0 slowed from 79 to 123 ns a period and stopped
+  about 0.25 us after the code changed.
+- The tuning points were judged 0.1 us after each VINT step, over 0.3 us.
+  At -40 C the ring's frequency was still changing 0.4 us after a step
+  (at typical, code 32, the period grew from 36 to 80 ns over the 0.4 us at
+  0.55 V), and F at the preset was read 0.3 us after the ring's first edge.
+  The other codes' curves were scaled from F at the preset, so the curve
+  of the code that the cases held disagreed with its own sweep at another
+  supply by a factor of 2 to 3, and the cases ran on a curve that was not
+  the circuit's. Each point is now held 0.8 us and judged
+  over its second half, the ring is given 1.2 us to start before the search
+  codes, the code that the main run finds is swept itself, and F at the
+  preset is one of that code's points.
+- Recovery from VINT = 0 V failed in the model at every corner. The sweep's
+  0 V point was taken from a ring slowing down from 0.35 V, and its stop
+  frequency was applied to another code's scaled curve, below which that
+  curve already lay. The bench now runs the ring from EN with VINT held at
+  0 V at the code found (``floor_mhz``) and puts that point in the table.
+- With the measured points the curve is steep at the lock. At typical,
+  -40 C, F at code 32 went from 8.02 MHz at the preset (0.523 V) to
+  12.08 MHz at 0.55 V, so the per-update gain is 0.122 with 4.84 pF
+  (loop_model, build/design/model/v5_tt_-40), above its 0.1 limit, where
+  the unsettled curve had given 0.035.
+- The supply step at typical at -40 C settles at 1.32 V with VINT at
+  0.539 V, but the short sweep there read the ring as stopped at 0.40 V, so
+  its measured span is 0.55 to 0.70 V and the settled run does not count as
+  lock (v5_tt_-40). A fourth point at 0.5 V would cover it, but took the
+  bench past its 10 minutes at that corner (v6_tt_-40, a time-out).
+- The ring does not run on the floor current at -40 C. Started by EN with
+  VINT held at 0 V, it made one F edge about 1 us after EN and none in the
+  next 1.3 us at typical and at the slow corner (``floor_mhz`` 0), and it
+  stopped at 0.42 V and below at typical. The recovery case therefore fails at
+  -40 C on the circuit's figures, not the bench's.
+- Band hold from -40 C to 125 C fails on the circuit's fine range. The code
+  found at -40 C gives 7.57 MHz at typical and 8.39 MHz at the slow corner
+  at 125 C with VINT at 0.40 V, against a lock near 6.24 and 8.00 MHz, so
+  the loop would need VINT below the window (v5_tt_-40, v5_slow_-40). At
+  typical the model settles there with VINT at 0.284 V.
+- At the slow corner at -40 C the ring at code 63 with VINT at the preset
+  made its first F edge 1.1 us after EN and then edges 290, 22 and 163 ns
+  apart, so F at the preset read 0 for code 63. The model's codes above 32
+  then fall towards 0, and the code that the main run finds changes from
+  one sweep to the next (63, 46, then 38 in v5_slow_-40). With the short
+  sweep at four points the main run at code 46 did not lock in 40 us
+  (v6_slow_-40). The search deck needs a longer start or to start at
+  code 32, as the band search does.
+- At the slow corner at 125 C, F at the preset read 0 at codes 32 and 0,
+  since the search deck's judged 0.25 us needs two full F edges and so
+  reads a ring below 4 MHz as stopped. Codes below 59 were then scaled
+  towards 0, and the main run ended at code 52, where F at VINT 0.40 V is
+  8.89 MHz against a lock near 8.00 MHz, with no lock in 40 us
+  (v5_slow_125). The search deck needs longer windows at its low codes.
+- At the fast corner at -40 C, VREF is 0.581 V. The sweep at code 17 read
+  11.29 MHz at 0.6 V and the ring as stopped at 0.5 V and below, so the
+  lock near 8.24 MHz falls between measured points and outside the
+  measured running span of 0.6 to 0.75 V, and the main run is not judged
+  locked (v5_fast_-40). The sweep's points are absolute, while the ring's
+  range follows VREF, which runs from 0.433 to 0.581 V over the corners.
+  They should be taken at offsets from the measured VREF.
+- At the fast corner at 125 C the divider run at 0.2 ns gave 4, 4, 4, 4 F
+  edges per P period, and the ring ran on the floor at 3.08 MHz. VINT then
+  rose from 0 to 0.29 V in the 30 us recovery run, and the eight release
+  runs had not settled by their 24 us end, with a per-update gain of 0.018
+  there (v5_fast_125). With the same parameters an 80 us recovery run and
+  a 60 us release run settled, but the lock was read 76 and 55 us in, near
+  their ends, so these cases are bounded by their run lengths and the slow
+  loop at this corner, not by a dead state.
+- C_INT was scaled in scratch runs of the model on each corner's measured
+  parameters, 60 us long (v5 runs). Lock time, overshoot and per-update gain:
 
-- On the present blocks, clkgen driven by the ring gives 4, 3, 4 and 2 F
-  edges per P period at the fast corner at 125 C, where the ring runs slowest
-  at the preset, so the model bench prints no loop figure there. Open.
-- The model locks in 22.9 to 37.4 us from EN at the other corners and ends,
-  so the 40 us lock time leaves little room. Six of the ten mismatch samples
-  at the slow corner at -40 C miss it or do not start at the preset.
+  .. list-table::
+     :header-rows: 1
+     :widths: 16 21 21 21 21
+
+     * - C_INT
+       - tt, -40 C
+       - slow, -40 C
+       - tt, 125 C
+       - fast, 125 C
+     * - as measured
+       - 4.84 pF: 20.5 us, 0.016 %, 0.122
+       - 4.36 pF: 38.6 us, 0 %, 0.041
+       - 4.89 pF: 40.0 us, 0.001 %, 0.069
+       - 5.35 pF: 56.1 us, 0 %, 0.019
+     * - 3.2 pF
+       - 17.7 us, 0.026 %, 0.184
+       - 31.7 us, 0 %, 0.055
+       - 30.5 us, 0 %, 0.105
+       - 53.1 us, 0 %, 0.032
+     * - 2.4 pF
+       - 16.4 us, 0.029 %, 0.246
+       - 26.9 us, 0 %, 0.074
+       - 26.1 us, 0.002 %, 0.140
+       - 48.5 us, 0 %, 0.043
+     * - 1.6 pF
+       - 15.0 us, 0.049 %, 0.369
+       - 22.1 us, 0 %, 0.111
+       - 21.6 us, 0.003 %, 0.210
+       - 38.4 us, 0 %, 0.064
+
+  A gain of at most 0.1 at typical at -40 C needs about 6 pF (0.098, lock
+  22.5 us), where the slow corner at -40 C takes 46.7 us. The gain differs
+  by a factor of 6 between corners at one C_INT, from the slope of the
+  tuning curve at the lock, so no C_INT meets both. The other two corners
+  had no lock on the model to scale.
+- The lock time is taken against the drive period over the last 1 us of
+  the run. At the slow corner at -40 C the period still creeps, so the same
+  parameters give 33.7 us in the bench's 40 us run and 38.6 us in a 60 us
+  run. The main run should be longer than the limit it is judged against.
 
 Loop simulation
 ---------------
