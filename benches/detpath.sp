@@ -30,6 +30,22 @@ xwpb pb 0 cparasitic c=10f
 xwpm pm 0 cparasitic c=3f
 xwqr qr 0 cparasitic c=3f
 
+* EDGE GRID
+* The solver crosses VO and QR in steps of up to 1 ns, and reading an edge between such points is off by tens of
+* picoseconds. Each supply is therefore run twice, the second time with breakpoints every 10 ps around the edges of the first.
+vgridpr gridpr 0 pwl(0 0 1n 0)
+rgridpr gridpr 0 1k
+vgridvr gridvr 0 pwl(0 0 1n 0)
+rgridvr gridvr 0 1k
+vgridqr gridqr 0 pwl(0 0 1n 0)
+rgridqr gridqr 0 1k
+vgridpf gridpf 0 pwl(0 0 1n 0)
+rgridpf gridpf 0 1k
+vgridvf gridvf 0 pwl(0 0 1n 0)
+rgridvf gridvf 0 1k
+vgridqf gridqf 0 pwl(0 0 1n 0)
+rgridqf gridqf 0 1k
+
 * DRIVER TEST CURRENT
 * Zero during the transient. The DC sweep pushes it out of PB (driver high) and into P (driver low) with EN held low.
 iinj pb p dc 0
@@ -74,24 +90,64 @@ foreach vs 1.08 1.32
   alter vdd dc = $vs
   alter @vf[pulse] = [ 0 $vs 0 $&tedge $&tedge 60.77e-9 121.95e-9 ]
   alter @ven[pwl] = [ 0 0 100e-9 0 100.2e-9 $vs ]
-  tran 1n 2.2u
-  let vmid = $vs/2
-  let tpr = -1
-  let tcr = -1
-  let tvr = -1
-  let tqr = -1
-  let tpf = -1
-  let tcf = -1
-  let tvf = -1
-  let tqf = -1
-  meas tran tpr when v(p)=$&vmid rise=1 td=1.5u
-  meas tran tcr when v(xcore.x)=v(xcore.y) rise=1 td=$&tpr
-  meas tran tvr when v(xcore.xdet.vo)=$&vmid rise=1 td=$&tcr
-  meas tran tqr when v(qr)=$&vmid rise=1 td=$&tpr
-  meas tran tpf when v(p)=$&vmid fall=1 td=1.5u
-  meas tran tcf when v(xcore.x)=v(xcore.y) fall=1 td=$&tpf
-  meas tran tvf when v(xcore.xdet.vo)=$&vmid fall=1 td=$&tcf
-  meas tran tqf when v(qr)=$&vmid fall=1 td=$&tpf
+
+  * EDGE GRID FROM THE FIRST RUN
+  foreach pass 1 2
+    tran 1n 2.2u
+    let vmid = $vs/2
+    let tpr = -1
+    let tcr = -1
+    let tvr = -1
+    let tqr = -1
+    let tpf = -1
+    let tcf = -1
+    let tvf = -1
+    let tqf = -1
+    meas tran tpr when v(p)=$&vmid rise=1 td=1.5u
+    meas tran tcr when v(xcore.x)=v(xcore.y) rise=1 td=$&tpr
+    meas tran tvr when v(xcore.xdet.vo)=$&vmid rise=1 td=$&tcr
+    meas tran tqr when v(qr)=$&vmid rise=1 td=$&tpr
+    meas tran tpf when v(p)=$&vmid fall=1 td=1.5u
+    meas tran tcf when v(xcore.x)=v(xcore.y) fall=1 td=$&tpf
+    meas tran tvf when v(xcore.xdet.vo)=$&vmid fall=1 td=$&tcf
+    meas tran tqf when v(qr)=$&vmid fall=1 td=$&tpf
+
+    if $pass = 1
+      let gindex = vector(200)
+      let gpoint = floor(gindex/2)
+      let godd = gindex - 2*gpoint
+      if tpr > 0
+        let gstart = tpr - 0.5n
+        let gpwl = (1 - godd)*(gstart + 10p*gpoint) + godd*1m*(gpoint - 2*floor(gpoint/2))
+        alter @vgridpr[pwl] = gpwl
+      end
+      if tvr > 0
+        let gstart = tvr - 0.5n
+        let gpwl = (1 - godd)*(gstart + 10p*gpoint) + godd*1m*(gpoint - 2*floor(gpoint/2))
+        alter @vgridvr[pwl] = gpwl
+      end
+      if tqr > 0
+        let gstart = tqr - 0.5n
+        let gpwl = (1 - godd)*(gstart + 10p*gpoint) + godd*1m*(gpoint - 2*floor(gpoint/2))
+        alter @vgridqr[pwl] = gpwl
+      end
+      if tpf > 0
+        let gstart = tpf - 0.5n
+        let gpwl = (1 - godd)*(gstart + 10p*gpoint) + godd*1m*(gpoint - 2*floor(gpoint/2))
+        alter @vgridpf[pwl] = gpwl
+      end
+      if tvf > 0
+        let gstart = tvf - 0.5n
+        let gpwl = (1 - godd)*(gstart + 10p*gpoint) + godd*1m*(gpoint - 2*floor(gpoint/2))
+        alter @vgridvf[pwl] = gpwl
+      end
+      if tqf > 0
+        let gstart = tqf - 0.5n
+        let gpwl = (1 - godd)*(gstart + 10p*gpoint) + godd*1m*(gpoint - 2*floor(gpoint/2))
+        alter @vgridqf[pwl] = gpwl
+      end
+    end
+  end
   let dvr = tvr - tcr
   let dvf = tvf - tcf
   let dqr = tqr - tpr - 1/$&const.fclk

@@ -36,23 +36,64 @@ xpb4 PB pb4 VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=15p ad=15p ps=100u pd=10
 xipm1 qa pm1 VDD VSS clkgen_inv
 xipm2 pm1 PM VDD VSS clkgen_inv
 
-* Q THROUGH THE DETECTOR REPLICA
-xiq1 qbq qr1 VDD VSS clkgen_inv
-xiq2 qr1 qr2 VDD VSS clkgen_inv
+* Q DRIVER COPY
+* Q passes through a copy of the P and PB drivers, so the driver delay that sets the bridge phase, and its supply
+* dependence, appear on both sides. The last two stages are a quarter of the P driver's.
+xqtgn qbq VDD q1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqtgp qbq VSS q1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqb0 qbq qb1 VDD VSS clkgen_inv
+xqdum qbq qdum VDD VSS clkgen_inv  ; matches the PM inverter on qa
+xiq1 q1 q2 VDD VSS clkgen_inv
+xqb1 qb1 qb2 VDD VSS clkgen_inv
+xqcc1 q2 qb2 VDD VSS clkgen_inv
+xqcc2 qb2 q2 VDD VSS clkgen_inv
+xnq2 q3 q2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpq2 q3 q2 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnqb2 qb3 qb2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpqb2 qb3 qb2 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnq3 q4 q3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpq3 q4 q3 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnqb3 qb4 qb3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpqb3 qb4 qb3 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnq4 qd q4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=12u pd=12u
+xpq4 qd q4 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4p ad=4p ps=28u pd=28u
+xnqb4 qdb qb4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=12u pd=12u
+xpqb4 qdb qb4 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4p ad=4p ps=28u pd=28u
+* Set by simulation so that the copy's delay matches the P driver's at 1.08 V, not by the bridge's capacitance alone.
+xcqd qd VSS cap_cmim w=15u l=15u
+xcqdb qdb VSS cap_cmim w=15u l=15u
 
-* A rail-to-rail Q switches the last preamplifier stage fully, as the bridge does by the time the first stage
-* has gained its signal. From there the comparator, latch and buffer are full copies with the same loads.
+* REPLICA INPUT RAMPS
+* The detector's delay depends on the slope of its input, which scales with VDD. Each copied drive therefore
+* charges a divider and capacitor, giving the replica a ramp whose slope scales with VDD as the first stage
+* output does, while the ramp's own crossing time is set by R and C alone.
+xrq1 qd nq VSS rhigh w=0.5u l=300u  ; about 0.9 Mohm
+xrq2 nq VSS VSS rhigh w=0.5u l=150u  ; about 0.45 Mohm, puts the crossing near the first stage output level
+xcq nq VSS cap_cmim w=2.5u l=2.5u
+xrqb1 qdb nqb VSS rhigh w=0.5u l=300u
+xrqb2 nqb VSS VSS rhigh w=0.5u l=150u
+xcqb nqb VSS cap_cmim w=2.5u l=2.5u
+
+* REPLICA PREAMPLIFIER
+* Copies of the second and third stages, the third with its inputs crossed as in the detector.
 xmbn vbp VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbp vbp vbp VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xm9 c2 qr1 t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm10 d2 qr2 t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 c2 nqb t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm10 d2 nq t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xr2a c2 VSS VSS rhigh w=0.5u l=40u
 xr2b d2 VSS VSS rhigh w=0.5u l=40u
 
+xmt4 t4 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
+xm13 c3 d2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm14 d3 c2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr3a c3 VSS VSS rhigh w=0.5u l=40u
+xr3b d3 VSS VSS rhigh w=0.5u l=40u
+
+* REPLICA COMPARATOR, LATCH AND BUFFER
 xmt3 t3 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u
-xm11 a3 c2 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm12 b3 d2 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm11 a3 c3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12 b3 d3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbla a3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
