@@ -155,7 +155,7 @@ foreach vs 1.08 1.32
   if tpr < 0 | tcr < 0 | tvr < 0 | tqr < 0 | tpf < 0 | tcf < 0 | tvf < 0 | tqf < 0
     set good = 0
   end
-  if dvr < 0 | dvr > 20n | dvf < 0 | dvf > 20n | dqr < -5n | dqr > 20n | dqf < -5n | dqf > 20n
+  if dvr < 0 | dvr > 40n | dvf < 0 | dvf > 40n | dqr < -5n | dqr > 40n | dqf < -5n | dqf > 40n
     set good = 0
   end
   let path = (dvr + dvf - dqr - dqf)/2

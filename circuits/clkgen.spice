@@ -64,23 +64,52 @@ xcqd qd VSS cap_cmim w=15u l=15u
 xcqdb qdb VSS cap_cmim w=15u l=15u
 
 * REPLICA INPUT RAMPS
-* The detector's delay depends on the slope of its input, which scales with VDD. Each copied drive therefore
-* charges a divider and capacitor, giving the replica a ramp whose slope scales with VDD as the first stage
-* output does, while the ramp's own crossing time is set by R and C alone.
-xrq1 qd nq VSS rhigh w=0.5u l=300u  ; about 0.9 Mohm
-xrq2 nq VSS VSS rhigh w=0.5u l=150u  ; about 0.45 Mohm, puts the crossing near the first stage output level
-xcq nq VSS cap_cmim w=2.5u l=2.5u
-xrqb1 qdb nqb VSS rhigh w=0.5u l=300u
-xrqb2 nqb VSS VSS rhigh w=0.5u l=150u
-xcqb nqb VSS cap_cmim w=2.5u l=2.5u
+* The bridge crosses at about VDD/(150 ns), too slow to copy with a full-swing RC ramp without adding a quarter
+* period to the Q path. Each copied drive therefore charges one bridge arm's worth of rsil into a compensated
+* divider, so the replica input swings a tenth of VDD about VDD/2 with slope VDD/(R CG). The slope and the
+* crossing time then follow the bridge's R and C over supply, corner and temperature.
+xrqa qd rq1 VSS rsil w=0.5u l=52.1u b=9
+xrqb rq1 rq2 VSS rsil w=0.5u l=52.1u b=9
+xrqc rq2 rq3 VSS rsil w=0.5u l=52.1u b=9
+xrqd rq3 rq4 VSS rsil w=0.5u l=52.1u b=9
+xrqe rq4 rq5 VSS rsil w=0.5u l=52.1u b=9
+xrqf rq5 rq6 VSS rsil w=0.5u l=52.1u b=9
+xrqg rq6 rq7 VSS rsil w=0.5u l=52.1u b=9
+xrqh rq7 rq VSS rsil w=0.5u l=52.1u b=9
+xrqba qdb rqb1 VSS rsil w=0.5u l=52.1u b=9
+xrqbb rqb1 rqb2 VSS rsil w=0.5u l=52.1u b=9
+xrqbc rqb2 rqb3 VSS rsil w=0.5u l=52.1u b=9
+xrqbd rqb3 rqb4 VSS rsil w=0.5u l=52.1u b=9
+xrqbe rqb4 rqb5 VSS rsil w=0.5u l=52.1u b=9
+xrqbf rqb5 rqb6 VSS rsil w=0.5u l=52.1u b=9
+xrqbg rqb6 rqb7 VSS rsil w=0.5u l=52.1u b=9
+xrqbh rqb7 rqb VSS rsil w=0.5u l=52.1u b=9
+
+* The divider is capacitive at the edge and resistive at DC, with R1 CS = R2 CG, so it has no slow settling
+* and holds its mean at VDD/2 from the first edge. Both ratios are of like devices and track.
+xcqs nq rq cap_cmim w=13.6u l=13.6u
+xcqg nq vcm cap_cmim w=34.6u l=34.6u
+xrq1 rq nq VSS rhigh w=0.5u l=623u  ; R1, about 1.8 Mohm
+xrq2 nq vcm VSS rhigh w=0.5u l=97u  ; R2
+xcqbs nqb rqb cap_cmim w=13.6u l=13.6u
+xcqbg nqb vcm cap_cmim w=34.6u l=34.6u
+xrqb1 rqb nqb VSS rhigh w=0.5u l=623u
+xrqb2 nqb vcm VSS rhigh w=0.5u l=97u
+xccm vcm VSS cap_cmim w=10u l=10u  ; vcm is the midpoint of the two dividers
 
 * REPLICA PREAMPLIFIER
-* Copies of the second and third stages, the third with its inputs crossed as in the detector.
+* Copies of all three stages, the third with its inputs crossed as in the detector.
 xmbn vbp VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbp vbp vbp VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmt1 t1 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u
+xm1 a nq t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2 b nqb t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr1a a VSS VSS rhigh w=0.5u l=40u
+xr1b b VSS VSS rhigh w=0.5u l=40u
+
 xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xm9 c2 nqb t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm10 d2 nq t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 c2 a t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm10 d2 b t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xr2a c2 VSS VSS rhigh w=0.5u l=40u
 xr2b d2 VSS VSS rhigh w=0.5u l=40u
 

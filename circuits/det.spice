@@ -7,13 +7,37 @@
 xmbn vbp VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.5 uA from the 2u/2u reference
 xmbp vbp vbp VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
+* INPUT FILTER
+* The Q-side replica reaches its crossing about 20 ns after Q, because its input ramp must start well below
+* its crossing to stay linear through the preamplifier's delay. The same kinds of rsil and cap_cmim delay X and
+* Y here by as much, so the lock phase stays where it was, and the two delays track over corner and temperature.
+* A ramp passes a single pole delayed but with its slope kept.
+xrfxa X rfx1 VSS rsil w=0.5u l=52.1u b=9
+xrfxb rfx1 rfx2 VSS rsil w=0.5u l=52.1u b=9
+xrfxc rfx2 rfx3 VSS rsil w=0.5u l=52.1u b=9
+xrfxd rfx3 rfx4 VSS rsil w=0.5u l=52.1u b=9
+xrfxe rfx4 rfx5 VSS rsil w=0.5u l=52.1u b=9
+xrfxf rfx5 rfx6 VSS rsil w=0.5u l=52.1u b=9
+xrfxg rfx6 rfx7 VSS rsil w=0.5u l=52.1u b=9
+xrfxh rfx7 xf VSS rsil w=0.5u l=52.1u b=9
+xrfya Y rfy1 VSS rsil w=0.5u l=52.1u b=9
+xrfyb rfy1 rfy2 VSS rsil w=0.5u l=52.1u b=9
+xrfyc rfy2 rfy3 VSS rsil w=0.5u l=52.1u b=9
+xrfyd rfy3 rfy4 VSS rsil w=0.5u l=52.1u b=9
+xrfye rfy4 rfy5 VSS rsil w=0.5u l=52.1u b=9
+xrfyf rfy5 rfy6 VSS rsil w=0.5u l=52.1u b=9
+xrfyg rfy6 rfy7 VSS rsil w=0.5u l=52.1u b=9
+xrfyh rfy7 yf VSS rsil w=0.5u l=52.1u b=9
+xcfx xf VSS cap_cmim w=9.6u l=9.6u
+xcfy yf VSS cap_cmim w=9.6u l=9.6u
+
 * PREAMPLIFIER
 * Three resistor-loaded PMOS stages. The loads fix the swing, so no stage has to recover from a rail,
 * and their delay is set by bias currents and resistors rather than by VDD. The input common mode is
 * VDD/2, which leaves the first tail little headroom at 1.08 V, so the input pair runs in weak inversion.
 xmt1 t1 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u  ; 3 uA
-xm1 a X t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; area for offset
-xm2 b Y t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1 a xf t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; area for offset
+xm2 b yf t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr1a a VSS VSS rhigh w=0.5u l=40u  ; 120 kohm
 xr1b b VSS VSS rhigh w=0.5u l=40u
 
