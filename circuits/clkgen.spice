@@ -64,10 +64,10 @@ xcqd qd VSS cap_cmim w=15u l=15u
 xcqdb qdb VSS cap_cmim w=15u l=15u
 
 * REPLICA INPUT RAMPS
-* The bridge crosses at about VDD/(150 ns), too slow to copy with a full-swing RC ramp without adding a quarter
-* period to the Q path. Each copied drive therefore charges one bridge arm's worth of rsil into a compensated
-* divider, so the replica input swings a tenth of VDD about VDD/2 with slope VDD/(R CG). The slope and the
-* crossing time then follow the bridge's R and C over supply, corner and temperature.
+* The bridge crosses at about VDD/(150 ns), too slow to copy with a full-swing RC ramp without adding most of a
+* quarter period to the Q path. Each copied drive therefore charges one bridge arm's worth of rsil into a
+* compensated divider, so the replica input swings about an eighth of VDD around VDD/2 with a slope near
+* VDD/(R CG). The slope and the crossing time then follow the bridge's R and C over supply, corner and temperature.
 xrqa qd rq1 VSS rsil w=0.5u l=52.1u b=9
 xrqb rq1 rq2 VSS rsil w=0.5u l=52.1u b=9
 xrqc rq2 rq3 VSS rsil w=0.5u l=52.1u b=9
@@ -88,13 +88,13 @@ xrqbh rqb7 rqb VSS rsil w=0.5u l=52.1u b=9
 * The divider is capacitive at the edge and resistive at DC, with R1 CS = R2 CG, so it has no slow settling
 * and holds its mean at VDD/2 from the first edge. Both ratios are of like devices and track.
 xcqs nq rq cap_cmim w=13.6u l=13.6u
-xcqg nq vcm cap_cmim w=34.6u l=34.6u
-xrq1 rq nq VSS rhigh w=0.5u l=623u  ; R1, about 1.8 Mohm
-xrq2 nq vcm VSS rhigh w=0.5u l=97u  ; R2
+xcqg nq vcm cap_cmim w=33.6u l=33.6u  ; CG, sets the slope to match the filtered bridge
+xrq1 rq nq VSS rhigh w=0.5u l=618u  ; R1, about 1.9 Mohm
+xrq2 nq vcm VSS rhigh w=0.5u l=102u  ; R2
 xcqbs nqb rqb cap_cmim w=13.6u l=13.6u
-xcqbg nqb vcm cap_cmim w=34.6u l=34.6u
-xrqb1 rqb nqb VSS rhigh w=0.5u l=623u
-xrqb2 nqb vcm VSS rhigh w=0.5u l=97u
+xcqbg nqb vcm cap_cmim w=33.6u l=33.6u
+xrqb1 rqb nqb VSS rhigh w=0.5u l=618u
+xrqb2 nqb vcm VSS rhigh w=0.5u l=102u
 xccm vcm VSS cap_cmim w=10u l=10u  ; vcm is the midpoint of the two dividers
 
 * REPLICA PREAMPLIFIER
