@@ -72,7 +72,9 @@ simulate the cells that signoff supplies through ``$SIGNOFF_HEADER`` and
        partner never comes
      - polarity_ok, missed_edge_ok and four pulse widths
    * - ``detpath``
-     - clkgen and core from an 8.2 MHz clock, at 1.08 V and 1.32 V
+     - clkgen and core from an 8.2 MHz clock, at 1.08 V and 1.32 V, each
+       supply run twice, the second time with breakpoints every 10 ps for
+       1 ns around each edge of the first
      - ron_pct, delay_change_ps
    * - ``cco_range``
      - gm and cco at the ends of the code and VINT ranges, and at the preset
@@ -170,6 +172,15 @@ that loaded run. The sign-off spent 5,048 s in its spec check, most of it in
 the 26 lock-point runs (each a secant search of three to seven trials of
 about two CPU minutes) and the 26 model runs. A second run of the same
 tree, alone on the machine, took 66 minutes (3963 s) and ended SIGNOFF OPEN.
+
+Design runs of the ramp-fed replica, two simulations of ours at a time on a
+shared machine, took these CPU times (wall times in parentheses):
+``detpath`` 444 s (7:27) at typical, 581 s (10:09) at the slow corner and
+429 s (7:15) at the fast corner, twice the earlier single pass because of
+the second pass on the fine grid; ``lockpoint`` 340 s (5:45) and 846 s
+(14:38) at typical at -40 and 125 C, and 219 s (3:39) at the slow corner
+at -40 C. ``lockpoint_supply`` at typical reached its 30-minute limit
+after 1745 CPU seconds (see the design notes, Lock point).
 
 Crossings
 ---------

@@ -88,12 +88,66 @@ Detector
 - The same work showed that detpath reads the VO and QR edges between
   solver points up to 1 ns apart. One design read 319.5, 293 and 275.5 ps
   on three time grids, a spread larger than the 20 ps limit. The
-  detection_delay_change figures above carry that error.
-- detpath stops at the slow corner with "timestep too small" in its 1.08 V
-  transient (0.22 us, and 1.34 us with a 2 ns step limit), and ngspice's
-  error voids the run, so neither detection_delay_change nor the driver
-  on-resistance is measured there. The drivers are those of the first cut,
-  which read 0.081 % there.
+  detection_delay_change figures above carry that error. detpath now runs
+  each supply twice, the second time with breakpoints every 10 ps for 1 ns
+  around each edge of the first.
+- detpath stopped at the slow corner with "timestep too small" in its
+  1.08 V transient (0.22 us, and 1.34 us with a 2 ns step limit), and
+  ngspice's error voids the run, so neither detection_delay_change nor the
+  driver on-resistance was measured there with the earlier replica.
+
+The present Q path copies the whole detection path. Q passes through the
+driver copy of the branch above, and each copied drive charges one bridge
+arm's worth of rsil (eight 7.1 kohm segments) into a compensated divider
+(13.6 um cap_cmim over 33.6 um, rhigh 618 um over 102 um) centred on VDD/2.
+The replica input then swings about an eighth of VDD with the bridge's
+slope at its crossing, VDD/(R C) with rsil and cap_cmim, and feeds copies
+of all three preamplifier stages, the comparator, the latch and the buffer.
+The ramp reaches its crossing 19.6 ns after Q at typical, which on its own
+would move the lock phase by 0.25 rad and F up by about 30 %. The detector
+therefore takes X and Y through the same eight rsil segments and a 9.6 um
+cap_cmim each, which delays a ramp by 21.1 ns at typical and keeps its
+slope. The two delays are made of the same kinds and track over corner
+and temperature. Failures and attempts on the way (scratch runs of
+detpath's circuit, one supply per run, from the schematic):
+
+- Each replica input first hung on a large cap_cmim through a single
+  cap_cmim from the ramp, with its mean held at VDD/2 by 2 Mohm of rhigh.
+  Its 5 us time constant had not settled by the time detpath measures, so
+  the rising and falling crossings were 10 and 54 ns after Q. The divider
+  is now compensated (R1 CS = R2 CG), which has no slow settling.
+- With a 2.5 pF CG the replica slope was half the bridge's, because the
+  rsil arm adds about 0.25 pF of its own at the ramp node. The replica's
+  falling delay then changed by -1.04 ns from 1.08 V to 1.32 V against the
+  detector's -0.61 ns. A 1.28 pF CG gave 1.16 times the bridge's slope and
+  a change of 16.5 ps at typical, but put 21 ns more in the Q path than in
+  the detection path (path delay -19.0 ns against +2.4 ns before).
+- The input filter loads the bridge. With an 11.5 um filter capacitor the
+  X-Y slope at the crossing fell by 19 % and the filter alone delayed the
+  crossing by 24.9 ns. The present 9.6 um capacitor and 34.6 um CG give
+  path delays of 1.516 and 1.533 ns at 1.08 and 1.32 V at typical, a
+  change of 17.5 ps, with the replica slope 1.02 times the detector's.
+- These scratch runs first read some edges outside their fine grid, which
+  moved one reading by 0.34 ns. Each was rerun with the grid on its own
+  edges.
+- On detpath this design read 12.5 ps at typical and 36.5 ps at the slow
+  corner (runs ``build/design/det/dp_f2_tt`` and ``dp_f2_slow``). The
+  replica's change was the larger at both, so CG was cut to 33.6 um for
+  about 5 % more replica slope. That design, the one committed, reads
+  9 ps at typical, 21.5 ps at the slow corner and 19.5 ps at the fast
+  corner (``dp_f3_tt``, ``dp_f3_slow``, ``dp_f3_fast``). The slow and fast
+  corners have opposite signs, so a further
+  change of slope trades one corner for the other. What is left is the
+  difference between the bridge's and the ramp's curvature, which differs
+  by corner.
+- detpath now runs to its end at the slow corner in both supplies and both
+  passes, with no change to the bench's step, so driver_resistance is
+  measured there again (0.081 %). The stop at 0.22 us came with the earlier
+  replica, and we did not find which of its nodes ran away.
+- The replica adds about 3 uA for the first stage, 1.5 uA for the third,
+  0.3 uA in the dividers and a few uA of ramp and driver-copy charging
+  current to clkgen, against the 2 uA that the architecture books. We did
+  not measure the whole IP's supply current with it.
 
 Charge pump
 -----------
@@ -148,6 +202,91 @@ Lock point
   current from 12.56 to 12.65 MHz, so the PFDs give no pulse on either side
   over about 0.7 % of F, and no lock point is found. A dead band of that
   width holds the reading anywhere inside it. Open.
+
+- With the ramp-fed replica and the input filter (the committed design),
+  the first ``lockpoint_supply`` run at typical (design before the 5 % CG
+  change, ``build/design/det/lps_f2_tt``) did not finish within its
+  30 minutes. At 1.08 V it stopped at 7.4636 MHz (+0.001 nA). At 1.32 V
+  the held pump current read +0.0118 nA at every trial from 7.4504 to
+  7.4575 MHz, then the run ended while it was bracketing the zero against
+  -6.6 nA at 7.7397 MHz. The flat reading is the pump's idle current. The
+  PFDs give no pulse that the pump follows over at least 0.1 % of F, so
+  the figure is undecided within about -2.4 to +0.3 C/V. We take the
+  cause to be the PFDs' dead zone. In the old design the rising and
+  falling paths differed by about 0.2 ns (detpath at typical), so at lock
+  both PFDs pulsed, in opposite directions. In the new one they differ by
+  0.05 to 0.1 ns, so near lock both errors are small at once. UP and DN
+  each end when the partner flip-flop fires, with no overlap, and the
+  pump does not follow such short pulses. The next step is a fixed
+  overlap on both outputs, so that each pulse lasts at least a few
+  hundred picoseconds at lock.
+- The lockpoint runs show the same flat current at 125 C (+0.203 nA at
+  5.6868 and 5.6935 MHz at typical) but find a zero next to it. At -40 C
+  the idle current is near zero, so the search stops at its first trial
+  inside the flat band (-0.000 nA at the slow corner), and those lock
+  points are uncertain by the band's width.
+- Lock points of the committed design against the old replica's, from
+  the schematic (``lockpoint`` runs ``build/design/det/lp_f3_*``). f RC is
+  the bench's own figure, F/4 times the bridge arm's R and C at the
+  corner and temperature, and stays constant where the Q path tracks the
+  bridge.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and end
+       - F new (MHz)
+       - F old (MHz)
+       - new/old
+       - f RC new
+       - f RC old
+     * - typical, -40 C
+       - 9.3952
+       - 9.954
+       - 0.9438
+       - 0.089865
+       - 0.095214
+     * - typical, 125 C
+       - 5.6985
+       - 6.077
+       - 0.9377
+       - 0.089794
+       - 0.095759
+     * - slow, -40 C
+       - 12.0465
+       - 12.654
+       - 0.9520
+       - 0.089267
+       - 0.093766
+     * - slow, 125 C
+       - 7.2721
+       - 7.665
+       - 0.9488
+       - 0.088776
+       - 0.093570
+     * - fast, 125 C
+       - 4.5942
+       - 4.908
+       - 0.9361
+       - 0.090713
+       - 0.096904
+
+  F falls by 5 to 6.5 %, mostly because the filter loads the bridge, which
+  moved the X-Y crossing 5 ns later at 8.2 MHz in the scratch runs. From
+  -40 to 125 C f RC moves by -0.08 % at typical and -0.55 % at the slow
+  corner with the new Q path, against +0.57 % and -0.21 % with the old.
+  At the fast corner at 125 C the search found its zero next to trials
+  that scatter by 0.2 nA, and at -40 C the held current read +0.028 nA at
+  every trial from 7.5625 to 7.5694 MHz, so no figure is given there. The
+  ratio new/old spreads by 1.7 % over the five points, about 5.5 C at
+  0.31 %/K. Part of that is the old design's own drift (f RC moved by
+  +0.57 % at typical and +0.96 % at the fast corner from -40 to 125 C),
+  and part is the offset between corners, which the one-point trim removes
+  where it holds over temperature. Within one corner f RC moves less than
+  with the old replica at typical and more at the slow corner, where the
+  -40 C point sits in the flat band. The Q path therefore tracks the
+  bridge over temperature at typical, and is not shown to do so at the
+  slow corner until the dead zone is removed.
 
 Transconductor and CCO
 ----------------------
