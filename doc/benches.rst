@@ -178,8 +178,9 @@ shared machine, took these CPU times (wall times in parentheses):
 ``detpath`` 444 s (7:27) at typical, 581 s (10:09) at the slow corner and
 429 s (7:15) at the fast corner, twice the earlier single pass because of
 the second pass on the fine grid; ``lockpoint`` 340 s (5:45) and 846 s
-(14:38) at typical at -40 and 125 C, and 219 s (3:39) at the slow corner
-at -40 C. ``lockpoint_supply`` at typical reached its 30-minute limit
+(14:38) at typical at -40 and 125 C, 219 s (3:39) and 402 s (6:44) at the
+slow corner, and 806 s (13:32) and 1066 s (17:54) at the fast corner at
+125 and -40 C. ``lockpoint_supply`` at typical reached its 30-minute limit
 after 1745 CPU seconds (see the design notes, Lock point).
 
 Crossings

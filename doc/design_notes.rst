@@ -276,9 +276,12 @@ Lock point
   -40 to 125 C f RC moves by -0.08 % at typical and -0.55 % at the slow
   corner with the new Q path, against +0.57 % and -0.21 % with the old.
   At the fast corner at 125 C the search found its zero next to trials
-  that scatter by 0.2 nA, and at -40 C the held current read +0.028 nA at
-  every trial from 7.5625 to 7.5694 MHz, so no figure is given there. The
-  ratio new/old spreads by 1.7 % over the five points, about 5.5 C at
+  that scatter by 0.2 nA. At the fast corner at -40 C lock_point fails
+  (``lp_f3_fast_m40``): the held current read +0.028 nA at every trial
+  from 7.5625 to 7.5694 MHz and +0.022 nA at 7.5782 MHz, and the seventh
+  trial, -0.672 nA at 7.5911 MHz, ended the search with no zero. The lock
+  lies between the last two, 0.946 to 0.948 of the old 8.008 MHz. The
+  ratio new/old spreads by 1.7 % over the five points found, about 5.5 C at
   0.31 %/K. Part of that is the old design's own drift (f RC moved by
   +0.57 % at typical and +0.96 % at the fast corner from -40 to 125 C),
   and part is the offset between corners, which the one-point trim removes
