@@ -40,7 +40,7 @@ xrf ra5 ra6 0 rsil w=0.5u l=52.1u b=9
 xrg ra6 ra7 0 rsil w=0.5u l=52.1u b=9
 xrh ra7 0 0 rsil w=0.5u l=52.1u b=9
 vr vr1 0 1
-xcref cr 0 cap_cmim w=23.7u l=23.7u
+xcref cr 0 cap_cmim w=23u l=23u
 vc cr 0 dc 0 ac 1
 
 * WIRE LOADS
@@ -56,13 +56,13 @@ set num_threads=1
 set ok = 1
 
 * LOCK ESTIMATE
-* Lock falls at f RC = 0.098 for this bridge under square-wave drive.
+* Lock falls near f RC = 0.09 for this bridge and the detector's input filter.
 op
 let rref = -1/i(vr)
 set rref = "$&rref"
 ac lin 1 1e6 1e6
 let cref = abs(imag(i(vc)))/(2*pi*1e6)
-let flock = 0.098/($rref*cref)
+let flock = 0.09/($rref*cref)
 let flow = 0.5*flock
 let fhigh = 1.6*flock
 set flow = "$&flow"

@@ -21,14 +21,15 @@ xr2g n2f n2g VSS rsil w=0.5u l=52.1u b=9
 xr2h n2g Y VSS rsil w=0.5u l=52.1u b=9
 
 * BRIDGE CAPACITORS
-* Top plates face the outputs, so the bottom-plate parasitic lands on the low-impedance drive.
-xc1 X PB cap_cmim w=23.7u l=23.7u
-xc2 Y P cap_cmim w=23.7u l=23.7u
+* Top plates face the outputs, so the bottom-plate parasitic lands on the low-impedance drive. The 23 um square
+* keeps the typical lock near 7.9 MHz at 27 C with the detector's input filter on X and Y.
+xc1 X PB cap_cmim w=23u l=23u
+xc2 Y P cap_cmim w=23u l=23u
 
 * LOAD CAPACITORS
 * C_L = 2C from two unit capacitors per side, which keeps the edge step at X and Y to VDD/3.
-xcl1a X VSS cap_cmim w=23.7u l=23.7u
-xcl1b X VSS cap_cmim w=23.7u l=23.7u
-xcl2a Y VSS cap_cmim w=23.7u l=23.7u
-xcl2b Y VSS cap_cmim w=23.7u l=23.7u
+xcl1a X VSS cap_cmim w=23u l=23u
+xcl1b X VSS cap_cmim w=23u l=23u
+xcl2a Y VSS cap_cmim w=23u l=23u
+xcl2b Y VSS cap_cmim w=23u l=23u
 .ends ppf

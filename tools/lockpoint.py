@@ -17,7 +17,7 @@ T_LOOP_EN = 60e-9        # s
 SETTLE_PERIODS = 3       # drive periods before the average, six half periods
 AVERAGE_PERIODS = 1      # whole drive periods averaged
 F_PER_DRIVE = 4          # clkgen divides F by four
-LOCK_FRC = 0.0933        # f RC of the first trial, from the typical lock point
+LOCK_FRC = 0.0898        # f RC of the first trial, from the typical lock point
 PUMP_GUESS = 0.55e-6     # A, for the first step only
 MAX_TRIALS = 7
 CONVERGED = 5e-4         # relative bracket or step that ends the search
@@ -198,7 +198,7 @@ class Bench:
     def bridge_rc(self, temp):
         body = f"""{ARM}
 vr r0 0 dc 1 ac 1
-xc c1 0 cap_cmim w=23.7u l=23.7u
+xc c1 0 cap_cmim w=23u l=23u
 vc c1 0 dc 0 ac 1
 .control
 op
