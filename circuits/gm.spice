@@ -38,17 +38,19 @@ xpd dp dp VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * UNIT MIRROR
 xpo vu dp VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnu vu vu VSS VSS sg13_lv_nmos w=0.3u l=12u m=16 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xnu vu vu VSS VSS sg13_lv_nmos w=0.3u l=12u m=13 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xuoff vu enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * CODE MIRROR
-* Thirty-two fixed units plus the code keep one step between 1/95 and 1/32 of the current.
+* Sixteen fixed units against a diode of thirteen. The floor and the units' leak do not scale with
+* the code, so the span must be this wide for code 0 to sit 10 % below the search target at the
+* fast corner at 125 C while code 63 sits 10 % above it at the slow corner at -40 C.
 * The code switches are long and narrow. At the fast corner at 125 C the units run at a VGS
 * of about 0.09 V, and 1u/0.5u switches leaked as much as the units carried, so code 0 gave
 * two thirds of the current of code 63. Units of 0.3/12 um leak about 0.6 times as much as 0.5/8 um
 * with their gates at 0 V at the fast corner at 125 C, where that leak set F(0.4 V).
-xm0 ICTRL EN t0 VSS sg13_lv_nmos w=1u l=0.5u m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xu0 t0 vu VSS VSS sg13_lv_nmos w=0.3u l=12u m=32 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xm0 ICTRL EN t0 VSS sg13_lv_nmos w=1u l=0.5u m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xu0 t0 vu VSS VSS sg13_lv_nmos w=0.3u l=12u m=16 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xs1 ICTRL C0 t1 VSS sg13_lv_nmos w=0.3u l=4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xu1 t1 vu VSS VSS sg13_lv_nmos w=0.3u l=12u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xs2 ICTRL C1 t2 VSS sg13_lv_nmos w=0.3u l=4u m=2 as=0.09p ad=0.09p ps=1.2u pd=1.2u

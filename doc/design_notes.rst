@@ -350,6 +350,146 @@ Transconductor and CCO
   gate, not the start hold, sets that time (a hold capacitor of 5 um
   instead of 8 um moved the first period by 75 ns in a scratch run). Open.
 
+- The band search keeps the code whose F at the preset lies nearest the
+  8.2 MHz target, so the code span must reach past the CCO's own spread. We
+  ask for F at the preset at code 0 at least 10 % below the target
+  (7.38 MHz) at the fast corner at 125 C, and at code 63 at least 10 %
+  above it (9.02 MHz) at the slow corner at -40 C. With 32 fixed units and
+  the diode at 16, code 0 gave 8.36 MHz and code 63 gave 9.96 MHz there
+  (``cco_range4_*``). Their ratio, 1.19, is below the 1.22 that both ask
+  for, so no common scale of the current meets both. The floor and the
+  units' leak (about 0.2 uA at the fast corner at 125 C) do not scale with
+  the code, and they flatten the low end of the span.
+- Attempt 1, a scratch deck with three copies of gm at 18, 21 and 24 fixed
+  units (diode at 16), each with its own ring at the preset, judged 1.2 to
+  2.2 us after EN (``build/design/gm2/s1_fast_125``, ``s1_slow_-40``).
+  Code 0 at the fast corner at 125 C gave 6.61, 7.02 and 7.41 MHz, and
+  code 63 at the slow corner at -40 C gave 8.61, 8.82 and 9.02 MHz. No
+  count met both with margin. The three points and the 32-unit figure fit
+  F proportional to I to the power 0.6 with 0.2 uA of current that does
+  not scale at the fast corner hot, and to the power 0.73 at the slow
+  corner cold.
+- Attempt 2, taken: 16 fixed units with the diode at 13 units, which
+  widens the span to 79/16 in the code current and raises code 63 by a
+  few percent. At code 0 one step is 1/16 of the code current, or about
+  4 % with the floor counted. The six corners and ends give these figures
+  (schematic, ``build/design/gm2/cco_range1_*``, ``tuning1_*`` and
+  ``startup1_*``). The preset is VREF, 0.449, 0.500 and 0.550 V at the
+  slow, typical and fast corner.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 22 13 13 13 13 13 13
+
+     * - Figure
+       - tt, -40 C
+       - tt, 125 C
+       - slow, -40 C
+       - slow, 125 C
+       - fast, -40 C
+       - fast, 125 C
+     * - F at the preset, code 0 (MHz)
+       - 4.07
+       - 5.26
+       - 3.46
+       - 4.18
+       - 4.89
+       - 6.78
+     * - F at the preset, code 63 (MHz)
+       - 11.95
+       - 12.26
+       - 10.02
+       - 10.65
+       - 14.04
+       - 13.83
+     * - cco_top, code 63 at 0.7 V (MHz)
+       - 41.0
+       - 27.7
+       - 42.7
+       - 28.7
+       - 37.3
+       - 25.1
+     * - cco_bottom, code 0 at 0.4 V (MHz)
+       - 1.45
+       - 2.84
+       - 1.85
+       - 2.93
+       - 1.48
+       - 2.64
+     * - F(0.4 V)/F(0.5 V)
+       - 0.207
+       - 0.420
+       - 0.234
+       - 0.442
+       - 0.349
+       - 0.464
+     * - F(0.7 V)/F(0.5 V)
+       - 3.65
+       - 2.38
+       - 2.55
+       - 2.06
+       - 6.30
+       - 2.75
+     * - Band step at code 32 (%)
+       - 1.43
+       - 1.22
+       - 1.40
+       - 1.21
+       - 1.52
+       - 1.11
+     * - startup, floor_started
+       - 1, 1
+       - 1, 1
+       - 1, 1
+       - 1, 1
+       - 1, 1
+       - 1, 1
+
+  Code 0 now sits 17 % below the target at the fast corner at 125 C and
+  code 63 22 % above it at the slow corner at -40 C. Every row is met at
+  all six. The loop model was not rerun with this gm.
+- Centring the band moves the lock at the fast corner at 125 C only a
+  little by itself. The search now lands on F near 8.2 MHz at the preset
+  instead of 8.36 MHz, so the lock (4.91 MHz from the lock-point bench)
+  needs about 0.60 of F at the preset instead of 0.59.
+- The model's lock at 0.404 V there comes mostly from its tuning table. A
+  scratch run of gm and cco at the fast corner at 125 C, code 8, stepped
+  VINT from the preset (0.550 V) to 0.45 V (``build/design/gm2/vustep_fast_125``,
+  schematic). F read 7.87 MHz before the step and 5.80, 4.47, 4.02, 3.90,
+  3.87 and 3.86 MHz in windows starting 0.4, 1.4, 2.4, 3.4, 4.4 and
+  5.4 us after it. The unit mirror's gate fell from 0.137 V to 0.081 V in
+  the first 0.8 us and settled at 0.046 V, so F settles with a time
+  constant of about 0.8 us below the preset. The model bench's downward
+  sweep judges each point 0.4 to 0.8 us after its step, which reads F up
+  to 50 % high there and flattens the curve below the preset. On the
+  settled points the lock needs F(VINT)/F(0.55 V) = 0.62 at code 8, which
+  falls near 0.48 V with a slope of about 7 per volt in ln F.
+- The same 0.8 us pole lies inside the loop, about two updates long at
+  this corner, and the model does not carry it. The unit mirror's gate is
+  about 92 units of 0.3/12 um (3.5 pF estimated) driven by the diode's
+  subthreshold conductance. Not changed here.
+- Estimated from the settled block benches above (schematic, ln F
+  interpolated between measured points, lock frequencies from the
+  lock_point row, landing at 8.2 MHz), the lock falls near 0.49 V at
+  the slow corner at -40 C (slope 11 per volt), 0.47 V at typical at
+  125 C (8.7), 0.44 V at the slow corner at 125 C (8.2), 0.48 V at the
+  fast corner at 125 C (7.1) and 0.55 V at the fast corner at -40 C. At
+  typical at -40 C the benches have no point between 0.5 and 0.7 V close
+  enough to the lock, so it lies between 0.51 and 0.53 V. The per-update
+  gain goes with the slope over the lock frequency, which gives 0.89,
+  1.43, 1.07, 1.45 and about 1.15 (in per volt per MHz) at those five,
+  a spread of about 1.6 before the pump current and C_INT are counted,
+  against the factor of 6 that the model found. These are estimates, not
+  model runs.
+- Below the pair's balance point the VINT device is in weak inversion, so
+  ln F is nearly linear in VINT with a slope that falls as 1/T, and the
+  lock frequency falls with temperature at about the same rate through
+  rsil. A lock inside that region therefore holds the per-update gain
+  within the process share at both temperature ends. The slope falls away
+  where the floor and the units' leak take a large share of ICTRL, and
+  above the balance point where the degeneration and the tail limit the
+  current.
+
 Clock generator
 ---------------
 
