@@ -452,7 +452,7 @@ Transconductor and CCO
   little by itself. The search now lands on F near 8.2 MHz at the preset
   instead of 8.36 MHz, so the lock (4.91 MHz from the lock-point bench)
   needs about 0.60 of F at the preset instead of 0.59.
-- The model's lock at 0.404 V there comes mostly from its tuning table. A
+- The model's lock at 0.404 V there appears to come from its tuning table. A
   scratch run of gm and cco at the fast corner at 125 C, code 8, stepped
   VINT from the preset (0.550 V) to 0.45 V (``build/design/gm2/vustep_fast_125``,
   schematic). F read 7.87 MHz before the step and 5.80, 4.47, 4.02, 3.90,
@@ -468,19 +468,58 @@ Transconductor and CCO
   this corner, and the model does not carry it. The unit mirror's gate is
   about 92 units of 0.3/12 um (3.5 pF estimated) driven by the diode's
   subthreshold conductance. Not changed here.
-- Estimated from the settled block benches above (schematic, ln F
-  interpolated between measured points, lock frequencies from the
-  lock_point row, landing at 8.2 MHz), the lock falls near 0.49 V at
-  the slow corner at -40 C (slope 11 per volt), 0.47 V at typical at
-  125 C (8.7), 0.44 V at the slow corner at 125 C (8.2), 0.48 V at the
-  fast corner at 125 C (7.1) and 0.55 V at the fast corner at -40 C. At
-  typical at -40 C the benches have no point between 0.5 and 0.7 V close
-  enough to the lock, so it lies between 0.51 and 0.53 V. The per-update
-  gain goes with the slope over the lock frequency, which gives 0.89,
-  1.43, 1.07, 1.45 and about 1.15 (in per volt per MHz) at those five,
-  a spread of about 1.6 before the pump current and C_INT are counted,
-  against the factor of 6 that the model found. These are estimates, not
-  model runs.
+- Two more scratch runs of the same kind took the slope at the lock where
+  the block benches have no close point (schematic). At typical at -40 C,
+  code 38, VINT from 0.50 V to 0.53 V gave 9.00 and then 12.93 MHz, and
+  the window 0.4 us after the step already read 12.36 MHz
+  (``build/design/gm2/vu38_tt_-40``). At the slow corner at 125 C, code
+  47, VINT from 0.449 V to 0.42 V gave 8.78 and then 6.77 MHz, with
+  7.49 MHz read 0.4 us after the step (``vu47_slow_125``). A step up
+  settles within about 0.4 us, a step down below the preset does not.
+- With these and the settled block benches above (ln F interpolated
+  between measured points, lock frequencies from the lock_point row,
+  landing at 8.2 MHz), the lock falls near these points. The last column
+  is the slope over the lock frequency, to which the per-update gain is
+  proportional before the pump current and C_INT are counted. These are
+  estimates from the schematic, not model runs.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 22 16 16 26
+
+     * - Corner
+       - VINT at lock (V)
+       - Slope of ln F (1/V)
+       - Slope over F lock (1/(V MHz))
+     * - tt, -40 C
+       - 0.52
+       - 12.1
+       - 1.22
+     * - tt, 125 C
+       - 0.47
+       - 8.7
+       - 1.43
+     * - slow, -40 C
+       - 0.49
+       - 11.2
+       - 0.89
+     * - slow, 125 C
+       - 0.44
+       - 9.0
+       - 1.17
+     * - fast, -40 C
+       - 0.55
+       - 9.2 or more
+       - 1.15 or more
+     * - fast, 125 C
+       - 0.48
+       - 7.1
+       - 1.45
+
+  The spread is about 1.6, against the factor of 6 that the model found,
+  whose figure at the fast corner at 125 C rests on the unsettled points
+  below the preset. On these estimates the lowest lock is at the slow
+  corner at 125 C, 40 mV above the window's edge.
 - Below the pair's balance point the VINT device is in weak inversion, so
   ln F is nearly linear in VINT with a slope that falls as 1/T, and the
   lock frequency falls with temperature at about the same rate through
