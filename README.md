@@ -27,7 +27,7 @@ This is the second cut. Every block is on transistors and the lock of the loop i
 | ppf | `circuits/ppf.spice` | two 57 kohm rsil arms, two 0.80 pF cap_cmim bridge capacitors, 2C cap_cmim loads |
 | det | `circuits/det.spice` | rsil and cap_cmim input filter on X and Y, three-stage resistor-loaded PMOS preamplifier, comparator, latch armed by PM, rising- and falling-edge PFDs with PM windows, merge with a reset delay |
 | cp | `circuits/cp.spice` | cascoded 0.58 uA UP source and DN sink steered between VINT and an idle node held at VINT by a 2 uA follower, 4.8 pF C_INT, preset through the follower |
-| gm | `circuits/gm.spice` | bias reference from IBIAS, VREF (720/1728 of VDD from an rppd divider), degenerated pair between VINT and VREF, floor current, 32 + 6-bit multiplying mirror |
+| gm | `circuits/gm.spice` | bias reference from IBIAS, VREF (720/1728 of VDD from an rppd divider), degenerated pair between VINT and VREF, floor current, 16 + 6-bit multiplying mirror |
 | cco | `circuits/cco.spice` | 9-stage pseudo-differential ring on a current-fed rail, start hold until the rail is up, mirrored comparator restorer |
 | clkgen | `circuits/clkgen.spice` | Johnson divide-by-4, bridge drivers, Q through a copy of the bridge drivers into rsil ramps, and a Q-side replica of the whole preamplifier, comparator, latch and buffer |
 | search | `rtl/search.sv` | 6-bit successive-approximation band search over 8 CCO periods a step, LOOP_EN and READY |
