@@ -12,6 +12,14 @@ Polyphase filter
   the square-wave estimate, so 0.9 pF put typical lock at 1.94 MHz. The bridge
   capacitor was reduced to 0.846 pF (23.7 um square cap_cmim) to keep
   2.04 MHz at 27 C.
+- The detector's input filter lowered every lock point by 5 to 6.5 %. The
+  bridge and load capacitors were cut to 23 um squares (about 0.80 pF).
+  The typical lock at 27 C was 7.92 MHz before the filter with 23.7 um
+  (``lockpoint``, ``build/design/int/lp_tt27``) and is 7.85 MHz with the
+  filter and 23 um (``lockpoint_supply`` at 1.08 V). The replica's ramp slope had been set
+  against the 23.7 um bridge, and with the faster bridge edge
+  ``detpath`` at the slow corner read 72 ps against 21.5 ps before. The
+  replica was not re-tuned to the new bridge.
 
 Detector
 --------
@@ -331,6 +339,20 @@ Lock point
   -40 C point sits in the flat band. The Q path therefore tracks the
   bridge over temperature at typical, and is not shown to do so at the
   slow corner until the dead zone is removed.
+- With the PFD reset delay, the full replica, the pump changes and the
+  23 um bridge capacitors together, every lock point was found
+  (``build/design/int2``): 9.900 and 6.000 MHz at typical at -40 and
+  125 C, 12.663 MHz at the slow corner at -40 C, 7.9705 and 4.8396 MHz at
+  the fast corner at -40 and 125 C. The slow corner at 125 C was not run
+  on this design. ``lockpoint_supply`` read 1.47 C/V (7.8532 MHz at
+  1.08 V, 7.8446 MHz at 1.32 V), against 3.20 C/V with the old replica and
+  the new PFD and pump (``build/design/pfd/lps_tt``) and 4.21 C/V with the
+  old replica, the old PFD and the new pump. The lock now moves down with
+  VDD, where it moved up before, so the replica over-corrects by about
+  half its correction. ``detpath`` on this design stopped with "timestep
+  too small" at typical (1.98 us) and at the fast corner (0.83 us). The
+  lock-point trials took about 8 minutes each on the loaded machine, so
+  the supply bench took about 50 minutes, and its limit is now 75.
 
 Transconductor and CCO
 ----------------------
