@@ -22,6 +22,7 @@ module vigmet_loop (
   real bridge_step;                     // C / (C + C_L), differential jump per drive edge
   real det_offset;                      // V at the bridge outputs, X - Y
   real det_delay;                       // ns, crossing to the PFD clock
+  real reset_up, reset_dn;              // ns, later PFD edge to the end of UP and DN
   real p_delay, pm_delay, qr_delay;     // ns, F edge to P, PM and QR at their loads
   real c_int;                           // pF
   real q_up, q_dn;                      // fC per pulse beyond the current times the width
@@ -59,6 +60,8 @@ module vigmet_loop (
     bridge_step = UNSET;
     det_offset = UNSET;
     det_delay = UNSET;
+    reset_up = UNSET;
+    reset_dn = UNSET;
     p_delay = UNSET;
     pm_delay = UNSET;
     qr_delay = UNSET;
@@ -101,6 +104,8 @@ module vigmet_loop (
         else if (key == "bridge_step") bridge_step = a;
         else if (key == "det_offset") det_offset = a;
         else if (key == "det_delay") det_delay = a;
+        else if (key == "reset_up") reset_up = a;
+        else if (key == "reset_dn") reset_dn = a;
         else if (key == "p_delay") p_delay = a;
         else if (key == "pm_delay") pm_delay = a;
         else if (key == "qr_delay") qr_delay = a;
@@ -118,13 +123,13 @@ module vigmet_loop (
     end
     $fclose(file);
     if (vdd == UNSET || bridge_tau == UNSET || bridge_step == UNSET || det_offset == UNSET ||
-        det_delay == UNSET || p_delay == UNSET || pm_delay == UNSET || qr_delay == UNSET ||
+        det_delay == UNSET || reset_up == UNSET || reset_dn == UNSET || p_delay == UNSET || pm_delay == UNSET || qr_delay == UNSET ||
         c_int == UNSET || q_up == UNSET || q_dn == UNSET || preset_v == UNSET ||
         preset_tau == UNSET || preset_slew == UNSET || cco_tau == UNSET || cco_fstop == UNSET)
       $fatal(1, "model: %s lacks a block figure", parameter_file);
     if (cco_fstart < cco_fstop) cco_fstart = cco_fstop;
     lag = $exp(-STEP / cco_tau);
-    if (tune_count < 2 || pump_count < 1 || vdd <= 0 || bridge_tau <= 0 || c_int <= 0)
+    if (tune_count < 2 || pump_count < 1 || vdd <= 0 || bridge_tau <= 0 || c_int <= 0 || reset_up < 0 || reset_dn < 0)
       $fatal(1, "model: %s lacks a tuning curve, pump currents or a block figure", parameter_file);
   endtask
 
@@ -397,13 +402,17 @@ module vigmet_loop (
 
   // PFD
   // The rising-edge PFD compares rising edges while PM is high and the falling-edge
-  // PFD falling edges while PM is low. A flip-flop whose partner never comes is
-  // cleared at the end of its half period. Each PFD leaves reset on its own P edge
-  // after LOOP_EN.
+  // PFD falling edges while PM is low. UP starts at the VO edge and DN at the QR edge,
+  // and both end their reset delay after the later of the two, so at lock the pump
+  // sees a pulse on each side. A flip-flop whose partner never comes is cleared at
+  // the end of its half period. Each PFD leaves reset on its own P edge after LOOP_EN.
   logic release_rise, release_fall;
   logic up_rise, dn_rise, up_fall, dn_fall;
+  logic both_rise_up, both_rise_dn, both_fall_up, both_fall_dn;
   wire  window_rise = release_rise && pm;
   wire  window_fall = release_fall && !pm;
+  wire  both_rise = up_rise && dn_rise;
+  wire  both_fall = up_fall && dn_fall;
 
   always @(posedge pm or negedge loop_en)
     if (!loop_en) release_rise <= 1'b0;
@@ -429,12 +438,30 @@ module vigmet_loop (
     if (!window_fall) dn_fall <= 1'b0;
     else              dn_fall <= 1'b1;
 
+  // reset delays, as transport delays
+  always @(both_rise) begin
+    both_rise_up <= #(reset_up) both_rise;
+    both_rise_dn <= #(reset_dn) both_rise;
+  end
+
+  always @(both_fall) begin
+    both_fall_up <= #(reset_up) both_fall;
+    both_fall_dn <= #(reset_dn) both_fall;
+  end
+
   initial begin
     release_rise = 1'b0; release_fall = 1'b0;
     up_rise = 1'b0; dn_rise = 1'b0; up_fall = 1'b0; dn_fall = 1'b0;
+    both_rise_up = 1'b0; both_rise_dn = 1'b0; both_fall_up = 1'b0; both_fall_dn = 1'b0;
   end
 
-  assign up = (up_rise && !dn_rise) || (up_fall && !dn_fall);
-  assign dn = (dn_rise && !up_rise) || (dn_fall && !up_fall);
+  // A zero delay ends the pulse at once, so that the other side gives no zero-width pulse.
+  wire end_rise_up = (reset_up > 0.0) ? both_rise_up : both_rise;
+  wire end_rise_dn = (reset_dn > 0.0) ? both_rise_dn : both_rise;
+  wire end_fall_up = (reset_up > 0.0) ? both_fall_up : both_fall;
+  wire end_fall_dn = (reset_dn > 0.0) ? both_fall_dn : both_fall;
+
+  assign up = (up_rise && !end_rise_up) || (up_fall && !end_fall_up);
+  assign dn = (dn_rise && !end_rise_dn) || (dn_fall && !end_fall_dn);
 
 endmodule

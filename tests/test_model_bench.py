@@ -163,3 +163,65 @@ def test_tuning_table_keeps_a_stopped_floor():
     table, fstop, _ = model_bench.tuning_table(32, down, [], [(32, 0.5, 8.0)], floor=0.0)
     assert (32, 0.0, 0.0) in table
     assert fstop == pytest.approx(4.0)
+
+
+def pulse_pair(up_start, dn_start, reset_up, reset_dn, halves):
+    later = [max(u, d) for u, d in zip(up_start, dn_start)]
+    up = (np.array(up_start), np.array([t + reset_up for t in later]))
+    dn = (np.array(dn_start), np.array([t + reset_dn for t in later]))
+    return up, dn
+
+
+def test_pfd_pulses_give_offset_and_reset_delays():
+    halves = [0.0, 250.0, 500.0]
+    up, dn = pulse_pair([10.0, 260.0, 510.0], [14.0, 264.0, 514.0], 0.5, 0.8, halves)
+    offsets, reset = model_bench.pfd_pulses(up, dn, halves, 250.0)
+    assert offsets == pytest.approx([-4.0] * 3)
+    assert reset == pytest.approx((0.5, 0.8))
+
+
+def test_pfd_pulses_keep_the_sign_when_dn_comes_first():
+    halves = [0.0, 250.0]
+    up, dn = pulse_pair([14.0, 264.0], [10.0, 260.0], 0.8, 0.5, halves)
+    offsets, reset = model_bench.pfd_pulses(up, dn, halves, 250.0)
+    assert offsets == pytest.approx([4.0, 4.0])
+    assert reset == pytest.approx((0.8, 0.5))
+
+
+def test_pfd_pulses_skip_a_half_without_a_partner():
+    halves = [0.0, 250.0, 500.0]
+    up, dn = pulse_pair([10.0, 260.0, 510.0], [14.0, 264.0, 514.0], 0.5, 0.5, halves)
+    dn = (dn[0][:2], dn[1][:2])
+    offsets, _ = model_bench.pfd_pulses(up, dn, halves, 250.0)
+    assert len(offsets) == 2
+
+
+def test_pfd_pulses_need_pairs_and_ends():
+    halves = [0.0, 250.0]
+    up, dn = pulse_pair([10.0, 260.0], [14.0, 264.0], 0.5, 0.5, halves)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pfd_pulses(up, (np.array([]), np.array([])), halves, 250.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pfd_pulses((up[0], np.array([])), dn, halves, 250.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pfd_pulses(up, (dn[0], dn[0] - 1.0), halves, 250.0)
+
+
+def test_model_reset_delay_moves_the_lock_by_the_pulse_charge(tmp_path):
+    source = open(os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")).read()
+    source = "".join(line for line in source.splitlines(keepends=True)
+                     if not line.startswith(("divide", "reset_", "q_up", "q_dn")))
+    binary = loopmodel.compile_model(str(tmp_path))
+    results = {}
+    # Equal delays add equal charge on each side. A UP pulse 2 ns longer must be met by a VO
+    # edge 2 ns later, which the bridge gives at a higher F, and a longer DN pulse at a lower F.
+    for name, up, dn in (("none", 0.0, 0.0), ("equal", 0.6, 0.6), ("long_up", 2.6, 0.6), ("long_dn", 0.6, 2.6)):
+        params = tmp_path / f"{name}.params"
+        params.write_text(source + f"q_up 0\nq_dn 0\nreset_up {up}\nreset_dn {dn}\n")
+        record = loopmodel.run_model(binary, str(params), str(tmp_path / f"{name}.rec"), 30.0, code=32,
+                                     loop_en_us=4.0, en_us=1.0)
+        results[name] = loopmodel.lock_figures(record)
+        assert results[name]["locked"] == 1, name
+    assert results["equal"]["period_ns"] == pytest.approx(results["none"]["period_ns"], rel=2e-3)
+    assert results["long_up"]["period_ns"] < 0.99 * results["equal"]["period_ns"]
+    assert results["long_dn"]["period_ns"] > 1.01 * results["equal"]["period_ns"]

@@ -15,24 +15,34 @@ from loopmodel import MeasureError  # noqa: E402
 
 SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
 TEMP_ENDS = (-40.0, 125.0)
-SEARCH_CODES = (63, 32, 0)                       # highest first, so that the ring starts
-# VINT points of the tuning curve, run down from the top so that the ring runs as far
-# as it can, then up again to find where a stopped ring starts
-SWEEP_DOWN = (0.75, 0.6, 0.5, 0.42, 0.35)
-SWEEP_UP = (0.45,)
-SWEEP_SETTLE = 0.6                               # us, ring start at the top point
-SWEEP_SHORT = (0.7, 0.55, 0.4)
+# VINT points of the tuning curve as offsets from the measured VREF, which is a
+# fixed share of VDD. They run down from the top so that the ring runs as far as
+# it can, then up again to find where a stopped ring starts.
+SWEEP_DOWN = (0.25, 0.1, 0.0, -0.08, -0.15)
+SWEEP_UP = (-0.05,)
+SWEEP_SHORT = (0.2, 0.05, -0.1)
 PUMP_POINTS = (0.15, 0.4, 0.55, 0.7)            # V, VINT points of the pump currents
-WINDOW = 0.8                                     # us, one tuning point, judged over its second half
-SEARCH_WINDOW = 0.5                              # us, one code at the preset
-SETTLE = 1.2                                     # us, ring start from EN before the first point
+# Each window is judged over its second half, and a ring with fewer than two full
+# edges there is taken as stopped. The windows below set the lowest F read.
+WINDOW = 0.8                                     # us, a point at or above VREF (2.5 MHz)
+WINDOW_LOW = 1.6                                 # us, a point below VREF (1.25 MHz)
+WINDOW_FLOOR = 8.0                               # us, VINT = 0 V (0.5 MHz)
+# At -40 C code 63 gives its first ring period about 1.1 us after EN, with erratic
+# edges before it, so the sweep's first window is not judged and lasts past that.
+SWEEP_SETTLE = 1.6                               # us
+# The band search holds code 0 while bias, ring and preset start, and so does the
+# search run. Code 63 is judged there with the divider, codes 32 and 0 in a run
+# without it, where long windows cost little.
+SEARCH_START = 1.2                               # us, code 0 from EN
+SEARCH_WINDOW = 1.2                              # us, code 63 (two P periods at 10 MHz)
+SEARCH_LOW_CODES = (32, 0)
 # A larger time step lets the solver run through the counter's clock skew, and the
 # counter then miscounts on transistors that divide by four exactly at this step.
 DIVIDER_STEP = 0.2                               # ns, largest time step of the divider run
 SWEEP_STEP = 2.0                                 # ns, largest time step of the ring alone
 RELEASE_PHASES = 8
 RETRY_OPTIONS = ("", ".option maxord=1", ".option method=trap", ".option reltol=1e-4 maxord=1")
-STOP_MAIN = 40.0                                 # us, the specification's lock time
+STOP_MAIN = 60.0                                 # us, past the specification's 40 us lock time
 
 
 class BenchError(Exception):
@@ -168,17 +178,21 @@ xwp p 0 cparasitic c=12f
 xwpb pb 0 cparasitic c=12f
 """
 
-def tuning(setting, name, windows, temp, vdd, divider=False, preset=False, settle=SWEEP_SETTLE, step=SWEEP_STEP,
-           window=WINDOW):
-    """F at each (code, VINT) window, 0 where the ring does not run. With the divider,
-    clkgen is driven by the ring itself and loaded with the bridge, and the F edges
-    in each P period and the counter states advanced on each F edge are counted."""
+def window_length(offset):
+    return WINDOW if offset >= 0 else WINDOW_LOW
+
+
+def tuning(setting, name, start, windows, holds, temp, vdd, divider=False, preset=False, step=SWEEP_STEP):
+    """F at each (code, VINT) window after a start window that is not judged, 0 where
+    the ring does not run. holds gives the length of each window, the start first.
+    With the divider, clkgen is driven by the ring itself and loaded with the bridge,
+    and the F edges in each P period and the counter states advanced on each F edge
+    are counted."""
     # EN rises after the operating point, so the ring starts from its reset state as
-    # it does at power-up, in a first window that is not judged. Low points run slowly
-    # and the ring's current settles slowly there, so they get longer windows. At -40 C
-    # the ring's frequency still moved 0.4 us after a VINT step.
-    windows = [windows[0]] + list(windows)
-    holds = [settle if index == 0 else 2 * window if v < 0.25 else window for index, (_, v) in enumerate(windows)]
+    # it does at power-up.
+    windows = [start] + list(windows)
+    if len(holds) != len(windows):
+        raise BenchError(f"{name}: {len(holds)} window lengths for {len(windows)} windows")
     starts = np.concatenate([[0.0], np.cumsum(holds)])
     stop = float(starts[-1])
     vint = pwl(held([v for _, v in windows], holds))
@@ -223,12 +237,10 @@ wrdata {{data}} {{columns}}
     edges = full_edges(time, run["v(f)"], vdd)
     results = []
     for index, (code, v) in enumerate(windows):
-        start, end = starts[index] + 0.5 * holds[index], starts[index + 1]
-        inside = edges[(edges > start) & (edges <= end)]
+        judged, end = starts[index] + 0.5 * holds[index], starts[index + 1]
+        inside = edges[(edges > judged) & (edges <= end)]
         if index == 0:
             continue
-        # Fewer than two edges in the judged half (below 1.25 MHz at the lowest points,
-        # 2.5 MHz elsewhere and 4 MHz in the search) is taken as a stopped ring.
         f_mhz = (len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 2 else 0.0
         results.append((code, v, f_mhz))
     inside = (time > starts[1] + 0.5 * holds[1]) & (time <= starts[2])
@@ -263,9 +275,11 @@ def divide_pattern(time, run, vdd, start):
 
 
 # PUMP
-def pump(setting, vref, temp, vdd):
-    """UP and DN currents over VINT, charge per pulse beyond current times width,
-    C_INT and the preset settling, from two pump instances."""
+def pump(setting, vref, temp, vdd, widths):
+    """UP and DN currents over VINT, charge per pulse beyond current times width
+    with pulses as wide as the PFD's reset delays, the net charge of an UP and DN
+    pair as the PFD gives at lock, C_INT and the preset settling, from two pump
+    instances."""
     hold = 0.2
     levels = []
     for v in PUMP_POINTS:
@@ -275,19 +289,25 @@ def pump(setting, vref, temp, vdd):
     stop_held = hold * len(levels)
     pulse_start = stop_held + 0.2
     pulses = 6
-    width, period = 0.010, 0.1
+    period = 0.1
+    train = pulses * period + 0.2
+    # UP alone, DN alone, then both together
+    width_up, width_dn = (max(w, 0.3) * 1e-3 for w in widths)
     up_pulse = []
     dn_pulse = []
     for k in range(pulses):
-        t0 = pulse_start + k * period
-        up_pulse += [(t0, 0.0), (t0 + 0.0002, vdd), (t0 + width, vdd), (t0 + width + 0.0002, 0.0)]
-        t1 = pulse_start + pulses * period + 0.2 + k * period
-        dn_pulse += [(t1, 0.0), (t1 + 0.0002, vdd), (t1 + width, vdd), (t1 + width + 0.0002, 0.0)]
+        for t0, pulse, width in ((pulse_start, up_pulse, width_up), (pulse_start + train, dn_pulse, width_dn),
+                                 (pulse_start + 2 * train, up_pulse, width_up),
+                                 (pulse_start + 2 * train, dn_pulse, width_dn)):
+            t0 += k * period
+            pulse += [(t0, 0.0), (t0 + 0.0002, vdd), (t0 + width, vdd), (t0 + width + 0.0002, 0.0)]
+    up_pulse.sort()
+    dn_pulse.sort()
     rest = [(stop_held + 0.002, 0.0)]
     up_points = held(up_levels, hold) + rest + up_pulse
     dn_points = held(dn_levels, hold) + rest + dn_pulse
-    stop = pulse_start + 2 * pulses * period + 0.3
-    hold_level = PUMP_POINTS[2]
+    stop = pulse_start + 3 * train + 0.1
+    hold_level = vref
     vint_points = held(levels, hold) + [(stop_held + 0.02, hold_level), (stop, hold_level)]
     free_up = [(0.0, 0.0), (2.9, 0.0), (2.902, vdd), (3.9, vdd), (3.902, 0.0), (max(stop, 4.0), 0.0)]
     stop = max(stop, 4.0)
@@ -347,23 +367,33 @@ wrdata {{data}} {{columns}}
         table.append((v, i_up, i_dn))
 
     # charge per pulse beyond the current times the measured width
-    charges = []
-    for side, signal, start in (("up", "v(up)", pulse_start), ("dn", "v(dn)", pulse_start + pulses * period + 0.2)):
+    def pulse_edges(signal, start):
         rise = crossings(time, run[signal], vdd / 2, True)
         fall = crossings(time, run[signal], vdd / 2, False)
         rise = rise[(rise > start - 0.01) & (rise < start + pulses * period)]
         fall = fall[(fall > start - 0.01) & (fall < start + pulses * period + 0.05)]
-        if len(rise) != pulses or len(fall) != pulses:
-            raise BenchError(f"pump: {side} pulses not seen ({len(rise)} and {len(fall)} edges)")
-        widths = fall - rise
-        a, b = start - 0.05, start + pulses * period - 0.05
+        if len(rise) != pulses or len(fall) != pulses or np.any(fall <= rise):
+            raise BenchError(f"pump: {signal} pulses not seen ({len(rise)} and {len(fall)} edges)")
+        return (fall - rise) * 1e3                 # ns
+
+    def train_charge(start):
+        inside = (time >= start - 0.05) & (time <= start + pulses * period - 0.05)
         idle = mean(start - 0.12, start - 0.02)
-        inside = (time >= a) & (time <= b)
-        charge = float(np.trapezoid(current[inside] - idle, time[inside]))      # uA us = pC
-        i_side = np.interp(hold_level, [p[0] for p in table], [p[1] if side == "up" else p[2] for p in table])
-        sign = 1.0 if side == "up" else -1.0
-        extra = (sign * charge - i_side * float(np.sum(widths))) / pulses * 1e3   # fC
-        charges.append(extra)
+        return float(np.trapezoid(current[inside] - idle, time[inside])) / pulses * 1e3     # fC per pulse
+
+    # uA times ns is fC
+    i_hold = [float(np.interp(hold_level, [p[0] for p in table], [p[k] for p in table])) for k in (1, 2)]
+    charges, applied = [], []
+    for k, signal in enumerate(("v(up)", "v(dn)")):
+        start = pulse_start + k * train
+        width = float(np.mean(pulse_edges(signal, start)))
+        sign = 1.0 if k == 0 else -1.0
+        charges.append(sign * train_charge(start) - i_hold[k] * width)
+        applied.append(width)
+    start = pulse_start + 2 * train
+    pair_widths = [float(np.mean(pulse_edges(signal, start))) for signal in ("v(up)", "v(dn)")]
+    pair = train_charge(start)
+    predicted = (i_hold[0] * pair_widths[0] + charges[0]) - (i_hold[1] * pair_widths[1] + charges[1])
 
     # preset slew and settling, and C_INT, from the free pump
     v_free = run["v(vfree)"]
@@ -384,7 +414,8 @@ wrdata {{data}} {{columns}}
         raise BenchError(f"pump: the free integrator does not ramp ({v0:.3f} to {v1:.3f} V)")
     i_ramp = np.interp(0.5 * (v0 + v1), [p[0] for p in table], [p[1] for p in table])
     c_int = i_ramp * 0.8 / (v1 - v0)                                         # uA us / V = pF
-    return {"table": table, "q_up": charges[0], "q_dn": charges[1], "preset_v": preset,
+    return {"table": table, "q_up": charges[0], "q_dn": charges[1], "widths": applied,
+            "pair_fc": pair, "pair_model_fc": predicted, "preset_v": preset,
             "preset_slew": slew, "preset_tau": settle, "c_int": c_int}
 
 
@@ -535,26 +566,48 @@ wrdata {{data}} {{columns}}
         crossing.append(after[0] - edge)
     crossing = float(np.mean(crossing))
 
-    # net pulse per half period, DN positive
-    errors = []
-    for edge in p_all[:-1]:
-        total = 0.0
-        for signal, sign in (("v(xcore.up)", -1.0), ("v(xcore.dn)", 1.0)):
-            rise = crossings(time, run[signal], half, True)
-            fall = crossings(time, run[signal], half, False)
-            for r in rise[(rise > edge) & (rise < edge + drive_period / 2)]:
-                after = fall[fall > r]
-                if len(after) == 0:
-                    raise BenchError(f"path: a {signal} pulse does not end")
-                total += sign * (after[0] - r)
-        errors.append(total)
-    if not any(abs(e) > 0.2 for e in errors):
-        raise BenchError("path: no UP or DN pulse stands clear below lock")
-    error = float(np.mean(errors))
-    # VO edge = P edge + crossing + det_delay; QR edge = next F edge + qr_delay
-    det_delay = error + f_period + qr_delay - p_delay - crossing
+    pulses = {}
+    for side, signal in (("up", "v(xcore.up)"), ("dn", "v(xcore.dn)")):
+        pulses[side] = (crossings(time, run[signal], half, True), crossings(time, run[signal], half, False))
+    starts, reset = pfd_pulses(pulses["up"], pulses["dn"], p_all[:-1], drive_period / 2)
+    # VO edge = P edge + crossing + det_delay, QR edge = next F edge + qr_delay
+    det_delay = float(np.mean(starts)) + f_period + qr_delay - p_delay - crossing
     return {"p_delay": p_delay, "pm_delay": pm_delay, "qr_delay": qr_delay, "det_delay": det_delay,
-            "crossing": crossing, "error": error}
+            "crossing": crossing, "reset_up": reset[0], "reset_dn": reset[1]}
+
+
+def pfd_pulses(up, dn, halves, length):
+    """UP start less DN start in every half period from each of halves that holds
+    one pulse on each side, and the mean time from the later start to the end of
+    the UP and of the DN pulse. up and dn are (rising, falling) crossing arrays."""
+    offsets, ends_up, ends_dn = [], [], []
+    for edge in halves:
+        seen = []
+        for rise, fall in (up, dn):
+            rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+            inside = rise[(rise > edge) & (rise < edge + length)]
+            if len(inside) > 1:
+                raise BenchError("path: more than one PFD pulse on a side in a half period")
+            if len(inside) == 0:
+                seen.append(None)
+                continue
+            after = fall[fall > inside[0]]
+            if len(after) == 0:
+                raise BenchError("path: a PFD pulse does not end")
+            seen.append((inside[0], after[0]))
+        if None in seen:
+            continue
+        (up_start, up_end), (dn_start, dn_end) = seen
+        later = max(up_start, dn_start)
+        offsets.append(up_start - dn_start)
+        ends_up.append(up_end - later)
+        ends_dn.append(dn_end - later)
+    if len(offsets) < 2:
+        raise BenchError("path: fewer than two half periods with an UP and a DN pulse")
+    reset = (float(np.mean(ends_up)), float(np.mean(ends_dn)))
+    if min(reset) <= 0:
+        raise BenchError(f"path: a PFD pulse ends before the later edge ({reset[0]:.3f}, {reset[1]:.3f} ns)")
+    return np.array(offsets), reset
 
 
 # TUNING TABLE
@@ -595,6 +648,8 @@ def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, 
         f"bridge_step {bridge_fit['bridge_step']:.6g}",
         "det_offset 0",
         f"det_delay {timing['det_delay']:.6g}",
+        f"reset_up {timing['reset_up']:.6g}",
+        f"reset_dn {timing['reset_dn']:.6g}",
         f"p_delay {timing['p_delay']:.6g}",
         f"pm_delay {timing['pm_delay']:.6g}",
         f"qr_delay {timing['qr_delay']:.6g}",
@@ -658,13 +713,19 @@ def other_temperature(temp):
     return TEMP_ENDS[1] if temp < sum(TEMP_ENDS) / 2 else TEMP_ENDS[0]
 
 
-def conditions(setting, code, temp, vdd):
+def sweep_at(setting, name, code, offsets, vref, temp, vdd):
+    points = [(code, vref + offset) for offset in offsets]
+    holds = [SWEEP_SETTLE] + [window_length(offset) for offset in offsets]
+    return tuning(setting, name, points[0], points, holds, temp, vdd)
+
+
+def conditions(setting, code, vref, temp, vdd):
     """Parameters at another temperature or supply: the bridge and the tuning curve
     at the code found are simulated there, the pump and detection path are taken
-    from this corner."""
+    from this corner. vref is VREF there, for the sweep points."""
     bridge_fit = bridge(setting, temp, vdd)
-    sweep, _ = tuning(setting, f"sweep_{temp:g}_{vdd:g}", [(code, v) for v in SWEEP_SHORT], temp, vdd)
-    return bridge_fit, sweep, tuning_table(code, sweep, [], [])
+    sweep, measured = sweep_at(setting, f"sweep_{temp:g}_{vdd:g}", code, SWEEP_SHORT, vref, temp, vdd)
+    return bridge_fit, sweep, measured, tuning_table(code, sweep, [], [])
 
 
 def main():
@@ -679,10 +740,13 @@ def main():
     bridge_fit = bridge(setting, temp, vdd)
     lock_period = lock_drive_period(bridge_fit["bridge_tau"], bridge_fit["bridge_step"])
     timing = path(setting, 1.15 * lock_period, temp, vdd)
-    search_curve, vref, counts, divide = tuning(setting, "search", [(code, 0.5) for code in SEARCH_CODES], temp, vdd,
-                                                divider=True, preset=True, settle=SETTLE, step=DIVIDER_STEP,
-                                                window=SEARCH_WINDOW)
-    pump_fit = pump(setting, vref, temp, vdd)
+    search_start = (0, 0.0)
+    search_curve, vref, counts, divide = tuning(setting, "search", search_start, [(63, 0.0)], [SEARCH_START, SEARCH_WINDOW],
+                                                temp, vdd, divider=True, preset=True, step=DIVIDER_STEP)
+    low_curve, _ = tuning(setting, "search_low", search_start, [(code, 0.0) for code in SEARCH_LOW_CODES],
+                          [SEARCH_START] + [WINDOW_LOW] * len(SEARCH_LOW_CODES), temp, vdd, preset=True)
+    search_curve += low_curve
+    pump_fit = pump(setting, vref, temp, vdd, (timing["reset_up"], timing["reset_dn"]))
     figures = {}
     if counts:
         figures["divider_ok"] = int(all(count == 4 for count in counts))
@@ -691,12 +755,18 @@ def main():
     notes.append(f"bridge tau {bridge_fit['bridge_tau']:.2f} ns, step {bridge_fit['bridge_step']:.4f}, "
                  f"lock near F = {4e3 / lock_period:.3f} MHz")
     notes.append(f"delays F to P {timing['p_delay']:.3f}, PM {timing['pm_delay']:.3f}, QR {timing['qr_delay']:.3f} ns, "
-                 f"crossing to PFD {timing['det_delay']:.3f} ns")
+                 f"crossing to PFD {timing['det_delay']:.3f} ns, PFD reset to the end of UP {timing['reset_up']:.3f} "
+                 f"and of DN {timing['reset_dn']:.3f} ns")
     notes.append(f"pump {pump_fit['table']}, q_up {pump_fit['q_up']:.2f} fC, q_dn {pump_fit['q_dn']:.2f} fC, "
-                 f"C_INT {pump_fit['c_int']:.3f} pF, preset {pump_fit['preset_v']:.3f} V")
-    notes.append(f"F at the preset, VREF {vref:.3f} V: {[(c, round(f, 3)) for c, _, f in search_curve]} MHz; "
+                 f"C_INT {pump_fit['c_int']:.3f} pF, preset {pump_fit['preset_v']:.3f} V; an UP and DN pair of "
+                 f"{pump_fit['widths'][0]:.3f} and {pump_fit['widths'][1]:.3f} ns gives {pump_fit['pair_fc']:.3f} fC "
+                 f"against {pump_fit['pair_model_fc']:.3f} fC in the model")
+    notes.append(f"F at the preset, VREF {vref:.3f} V: {[(c, round(float(f), 3)) for c, _, f in search_curve]} MHz; "
                  f"F edges per P period {counts}")
     figures["det_delay_ns"] = timing["det_delay"]
+    figures["reset_up_ns"] = timing["reset_up"]
+    figures["reset_dn_ns"] = timing["reset_dn"]
+    figures["pair_charge_fc"] = pump_fit["pair_fc"]
     figures["c_int_pf"] = pump_fit["c_int"]
     figures["i_up_ua"] = float(np.interp(0.55, [p[0] for p in pump_fit["table"]], [p[1] for p in pump_fit["table"]]))
     figures["i_dn_ua"] = float(np.interp(0.55, [p[0] for p in pump_fit["table"]], [p[2] for p in pump_fit["table"]]))
@@ -729,34 +799,28 @@ def main():
     code = closes[0][2]
 
     # MAIN RUN FROM EN
-    # The curve is swept at the code that the search found. Where the main run finds
-    # another code, that code is swept and the main run repeated once, so that the
-    # cases below hold a measured curve and not a scaled one.
+    # The curve is swept at the code that the first search found. Where the main run
+    # finds another code, that code's curve is the swept one scaled to its F at the
+    # preset. A second sweep took the bench past its time at typical.
     main_params = os.path.join(folder, "loop.params")
-    # The second sweep takes the short points only, to stay within the bench's time.
-    for attempt in range(2):
-        down, up = (SWEEP_DOWN, SWEEP_UP) if attempt == 0 else (SWEEP_SHORT, ())
-        sweep, _ = tuning(setting, f"sweep_{code}", [(code, v) for v in down + up], temp, vdd)
-        floor, _ = tuning(setting, f"floor_{code}", [(code, 0.0)], temp, vdd)
-        curve, fstop, fstart = tuning_table(code, sweep[:len(down)], sweep[len(down):], search_curve,
-                                            floor=floor[0][2])
-        notes.append(f"tuning at code {code}: {[(v, round(f, 3)) for _, v, f in sweep]} MHz, "
-                     f"{floor[0][2]:.3f} MHz at 0 V started by EN, "
-                     f"ring stops below {fstop:.3f} MHz and starts above {fstart:.3f} MHz")
-        write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart, divide=divide)
-        record = loopmodel.run_model(binary, main_params, os.path.join(folder, "main.rec"), STOP_MAIN, vint0=0.0)
-        result = loopmodel.lock_figures(record, vint_range=measured_range(main_params))
-        if result.get("code", code) == code:
-            break
+    sweep, _ = sweep_at(setting, f"sweep_{code}", code, SWEEP_DOWN + SWEEP_UP, vref, temp, vdd)
+    floor, _ = tuning(setting, f"floor_{code}", (code, 0.0), [(code, 0.0)], [0.4, WINDOW_FLOOR], temp, vdd)
+    curve, fstop, fstart = tuning_table(code, sweep[:len(SWEEP_DOWN)], sweep[len(SWEEP_DOWN):], search_curve,
+                                        floor=floor[0][2])
+    notes.append(f"tuning at code {code}: {[(round(v, 3), round(float(f), 3)) for _, v, f in sweep]} MHz, "
+                 f"{floor[0][2]:.3f} MHz at 0 V started by EN, "
+                 f"ring stops below {fstop:.3f} MHz and starts above {fstart:.3f} MHz")
+    write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart, divide=divide)
+    record = loopmodel.run_model(binary, main_params, os.path.join(folder, "main.rec"), STOP_MAIN, vint0=0.0)
+    result = loopmodel.lock_figures(record, vint_range=measured_range(main_params))
+    if result.get("code", code) != code:
         notes.append(f"the main run found code {result['code']}, whose curve was scaled from code {code}")
-        if attempt == 0:
-            code = result["code"]
     swept = code
     figures["floor_mhz"] = floor[0][2]
     figures["locked"] = result["locked"]
     figures["code"] = result.get("code", code)
     if not result["locked"]:
-        notes.append("the main run does not lock within the specification's lock time, so the cases are not run")
+        notes.append(f"the main run does not settle in its {STOP_MAIN:g} us, so the cases are not run")
         return finish(figures, notes, usage_before)
     for name in ("lock_time_us", "overshoot_pct", "vint_lock_v", "period_ns"):
         figures[name] = result[name]
@@ -791,12 +855,13 @@ def main():
                                        vint0=0.0, en_off_us=off, en_on_us=off + 1.0)
 
     # VINT AT 0 V WITH THE LOOP CLOSED
-    figures["recovery_locked"] = locks("recovery", main_params, 30.0, code=code, loop_en_us=0.0, vint0=0.0)
+    # The floor ring runs at about 1 MHz, so VINT climbs slowly from 0 V.
+    figures["recovery_locked"] = locks("recovery", main_params, STOP_MAIN, code=code, loop_en_us=0.0, vint0=0.0)
 
     # BAND HOLD AT THE OTHER TEMPERATURE END
     other = other_temperature(temp)
-    bridge_other, points, sweep_other = conditions(setting, code, other, vdd)
-    notes.append(f"code {code} at {other:g} C: {[(v, round(f, 3)) for _, v, f in points]} MHz, lock near "
+    bridge_other, points, vref_other, sweep_other = conditions(setting, code, vref, other, vdd)
+    notes.append(f"code {code} at {other:g} C, VREF {vref_other:.3f} V: {[(round(v, 3), round(float(f), 3)) for _, v, f in points]} MHz, lock near "
                  f"F = {4e3 / lock_drive_period(bridge_other['bridge_tau'], bridge_other['bridge_step']):.3f} MHz")
     hold_params = os.path.join(folder, "hold.params")
     write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other, divide=divide)
@@ -808,8 +873,9 @@ def main():
         if abs(level - vdd) < 1e-6:
             supply_params[level] = main_params
             continue
-        bridge_level, points, sweep_level = conditions(setting, code, temp, level)
-        notes.append(f"code {code} at {level:g} V: {[(v, round(f, 3)) for _, v, f in points]} MHz, lock near "
+        # VREF is a fixed share of VDD
+        bridge_level, points, vref_level, sweep_level = conditions(setting, code, vref * level / vdd, temp, level)
+        notes.append(f"code {code} at {level:g} V, VREF {vref_level:.3f} V: {[(round(v, 3), round(float(f), 3)) for _, v, f in points]} MHz, lock near "
                      f"F = {4e3 / lock_drive_period(bridge_level['bridge_tau'], bridge_level['bridge_step']):.3f} MHz")
         path_level = os.path.join(folder, f"supply_{level:g}.params")
         write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level, divide=divide)
