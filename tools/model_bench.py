@@ -25,17 +25,20 @@ PUMP_POINTS = (0.15, 0.4, 0.55, 0.7)            # V, VINT points of the pump cur
 # Each window is judged over its second half, and a ring with fewer than two full
 # edges there is taken as stopped. The windows below set the lowest F read.
 WINDOW = 0.8                                     # us, a point at or above VREF (2.5 MHz)
-WINDOW_LOW = 1.6                                 # us, a point below VREF (1.25 MHz)
+WINDOW_LOW = 1.2                                 # us, a point below VREF (1.7 MHz)
 WINDOW_FLOOR = 8.0                               # us, VINT = 0 V (0.5 MHz)
-# At -40 C code 63 gives its first ring period about 1.1 us after EN, with erratic
-# edges before it, so the sweep's first window is not judged and lasts past that.
-SWEEP_SETTLE = 1.6                               # us
+# At -40 C code 63 gave its first ring period about 1.1 us after EN, with erratic
+# edges before it, so a sweep's first window, which is not judged, lasts past that
+# at the high codes.
+SWEEP_SETTLE = 0.8                               # us
+SWEEP_SETTLE_HIGH = 1.6                          # us, codes 48 and above
 # The band search holds code 0 while bias, ring and preset start, and so does the
 # search run. Code 63 is judged there with the divider, codes 32 and 0 in a run
 # without it, where long windows cost little.
-SEARCH_START = 1.2                               # us, code 0 from EN
-SEARCH_WINDOW = 1.2                              # us, code 63 (two P periods at 10 MHz)
+SEARCH_START = 0.8                               # us, code 0 from EN
+SEARCH_WINDOW = 1.0                              # us, code 63 (two P periods at 8 MHz)
 SEARCH_LOW_CODES = (32, 0)
+SEARCH_LOW_WINDOW = 1.6                          # us (1.25 MHz)
 # A larger time step lets the solver run through the counter's clock skew, and the
 # counter then miscounts on transistors that divide by four exactly at this step.
 DIVIDER_STEP = 0.2                               # ns, largest time step of the divider run
@@ -47,6 +50,14 @@ STOP_MAIN = 60.0                                 # us, past the specification's 
 
 class BenchError(Exception):
     pass
+
+
+class Notes(list):
+    """Notes printed as they are taken, so that a run cut short still shows them."""
+
+    def append(self, text):
+        print(f"model: {text}", file=sys.stderr, flush=True)
+        super().append(text)
 
 
 # ENVIRONMENT
@@ -715,7 +726,7 @@ def other_temperature(temp):
 
 def sweep_at(setting, name, code, offsets, vref, temp, vdd):
     points = [(code, vref + offset) for offset in offsets]
-    holds = [SWEEP_SETTLE] + [window_length(offset) for offset in offsets]
+    holds = [SWEEP_SETTLE_HIGH if code >= 48 else SWEEP_SETTLE] + [window_length(offset) for offset in offsets]
     return tuning(setting, name, points[0], points, holds, temp, vdd)
 
 
@@ -734,7 +745,7 @@ def main():
     folder = setting["SIGNOFF_DIR"]
     write_spiceinit(folder, setting["PDK_ROOT"])
     vdd, temp = setting["vdd"], setting["temp"]
-    notes = []
+    notes = Notes()
 
     # BLOCKS AT THIS CORNER
     bridge_fit = bridge(setting, temp, vdd)
@@ -744,7 +755,7 @@ def main():
     search_curve, vref, counts, divide = tuning(setting, "search", search_start, [(63, 0.0)], [SEARCH_START, SEARCH_WINDOW],
                                                 temp, vdd, divider=True, preset=True, step=DIVIDER_STEP)
     low_curve, _ = tuning(setting, "search_low", search_start, [(code, 0.0) for code in SEARCH_LOW_CODES],
-                          [SEARCH_START] + [WINDOW_LOW] * len(SEARCH_LOW_CODES), temp, vdd, preset=True)
+                          [SEARCH_START] + [SEARCH_LOW_WINDOW] * len(SEARCH_LOW_CODES), temp, vdd, preset=True)
     search_curve += low_curve
     pump_fit = pump(setting, vref, temp, vdd, (timing["reset_up"], timing["reset_dn"]))
     figures = {}
@@ -890,8 +901,6 @@ def finish(figures, notes, usage_before):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime - usage_before.ru_utime - usage_before.ru_stime
     notes.append(f"{cpu:.1f} CPU s in ngspice and the model")
-    for note in notes:
-        print(f"model: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
