@@ -32,10 +32,14 @@ simulate the cells that signoff supplies through ``$SIGNOFF_HEADER`` and
    * - ``loop_model``
      - simulates ppf, clkgen and core, gm and cco at the corner and sample,
        fits the model's parameters and runs the loop model in Icarus with
-       the real band search: lock from EN, then the release, re-enable,
-       recovery, band-hold and supply-step cases (nominal corners only)
+       the real band search: lock from EN in a 60 us run, then the release,
+       re-enable, recovery, band-hold and supply-step cases (nominal corners
+       only). The PFD reset delays come from the core's UP and DN pulses
+       below lock, and the pump's charge per pulse from pulses of that
+       width. Tuning points are offsets from the measured VREF.
      - lock_time_us, overshoot_pct, vint_lock_v, update_gain, divider_ok,
-       locked and the case figures
+       locked, reset_up_ns, reset_dn_ns, pair_charge_fc and the case
+       figures
    * - ``loop``
      - whole circuit from EN, band search co-simulated, stops 7 us after
        LOOP_EN

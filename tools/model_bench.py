@@ -36,7 +36,7 @@ SWEEP_SETTLE_HIGH = 1.6                          # us, codes 48 and above
 # search run. Code 63 is judged there with the divider, codes 32 and 0 in a run
 # without it, where long windows cost little.
 SEARCH_START = 0.8                               # us, code 0 from EN
-SEARCH_WINDOW = 1.0                              # us, code 63 (two P periods at 8 MHz)
+SEARCH_WINDOW = 1.6                              # us, code 63 (two whole P periods down to 7.5 MHz)
 SEARCH_LOW_CODES = (32, 0)
 SEARCH_LOW_WINDOW = 1.6                          # us (1.25 MHz)
 # A larger time step lets the solver run through the counter's clock skew, and the
