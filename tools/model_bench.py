@@ -891,9 +891,10 @@ def main():
         path_level = os.path.join(folder, f"supply_{level:g}.params")
         write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level, divide=divide)
         supply_params[level] = path_level
-    figures["supply_step_locked"] = locks("supply_step", supply_params[SUPPLY_LOW], 30.0,
+    # The step comes 26 us after LOOP_EN, once the loop at 1.08 V has settled.
+    figures["supply_step_locked"] = locks("supply_step", supply_params[SUPPLY_LOW], STOP_MAIN,
                                           final_params=supply_params[SUPPLY_HIGH], code=code, loop_en_us=4.0,
-                                          step_us=16.0, step_params=supply_params[SUPPLY_HIGH])
+                                          step_us=30.0, step_params=supply_params[SUPPLY_HIGH])
     return finish(figures, notes, usage_before)
 
 
