@@ -541,6 +541,75 @@ Loop model
   the run. At the slow corner at -40 C the period still creeps, so the same
   parameters give 33.7 us in the bench's 40 us run and 38.6 us in a 60 us
   run. The main run should be longer than the limit it is judged against.
+- The PFDs now end UP and DN one reset delay after the later of the VO and
+  QR edges. The model follows the circuit, with the delays to the end of
+  UP and of DN taken from the core's UP and DN outputs in the bench's
+  detection-path run at the corner, where both pulses come in every half
+  period. These delays include the NAND, the delay cell and the output
+  gates, so they come out longer than the delay cell alone: 0.655 and
+  0.653 ns at typical at -40 C (``c_tt_-40``), 0.981 and 0.986 ns at the
+  slow corner at -40 C (``c_slow_-40``) and 1.314 and 1.307 ns at the slow
+  corner at 125 C (``a_slow_125``), all loop_model runs under
+  ``build/design/model2/``. The pump's charge per pulse is now measured
+  with pulses of these widths (it was 10 ns), and an UP and DN pair of the
+  same widths is compared with the model's sum. The pair gave 0.035 fC
+  against 0.039 fC in the model at typical at -40 C, -0.032 against
+  0.014 fC at the slow corner at -40 C and 0.013 against -0.032 fC at the
+  slow corner at 125 C, so the model's pair charge is within 0.05 fC.
+  The first cut's case keeps a zero delay, where the model ends both
+  pulses at once as before.
+- The search deck judged codes 32 and 0 over 0.25 us, so it read a ring
+  below 4 MHz as stopped (F at the preset 0 at the slow corner at 125 C).
+  It now holds code 0 from EN, as the band search does, judges code 63
+  with the divider and codes 32 and 0 in a run without it over 1.6 us
+  windows. At the slow corner at 125 C it read 9.68, 7.79 and 5.37 MHz at
+  codes 63, 32 and 0 (``a_slow_125``).
+- The divider count needs two whole P periods at code 63. With 0.6 us and
+  then 1.0 us at code 63 it counted none at the slow corner at both ends
+  (``a_slow_125``, ``c_slow_-40``), so the window is now 1.6 us.
+- The sweep points are now offsets from the VREF measured in the search
+  run (+0.25, +0.1, 0, -0.08 and -0.15 V down, then -0.05 V up, and +0.2,
+  +0.05 and -0.1 V in the short sweep). At the other supply, VREF is taken
+  as the same share of VDD and measured again in the sweep (0.449 V at
+  1.08 V and 0.550 V at 1.32 V at typical at -40 C, ``c_tt_-40``). Points
+  below VREF are held 1.2 us and the floor 8 us, each judged over its
+  second half, so the bench reads down to 1.7 and 0.5 MHz. The floor now
+  reads 1.30 MHz at typical at -40 C and 1.24 MHz at the slow corner at
+  -40 C, and the recovery case locks at both (``c_tt_-40``,
+  ``c_slow_-40``).
+- The sweep's first window, which is not judged, lasts 1.6 us at codes 48
+  and above, since code 63 gave its first ring period 1.1 us after EN at
+  the slow corner at -40 C. Other codes start in 0.8 us.
+- The main run now lasts 60 us, and the lock time is the time after which
+  the drive period stays within 0.1 % of its final value to the end of the
+  run. The recovery case runs as long, because VINT climbs from 0 V on the
+  1 to 2 MHz floor ring. At the slow corner at 125 C it locked 48.1 us
+  after LOOP_EN in a 60 us model run on that bench's parameters, where the
+  30 us run had not settled (``a_slow_125``).
+- The supply step came 12 us after LOOP_EN, before the loop at 1.08 V had
+  settled, and the case did not lock in its 30 us at -40 C at typical and
+  at the slow corner (``c_tt_-40``, ``c_slow_-40``). A model run on the
+  typical parameters with the step at 30 us and 60 us in all settled at
+  VINT = 0.544 V, 21.7 us after the step. The bench now steps at 30 us and
+  runs 60 us.
+- The bench took 10 minutes of wall time at typical at -40 C with the
+  windows above and a second sweep whenever the main run found another
+  code (``a_tt_-40``, ``b_tt_-40``, both cut off by the bench's limit).
+  The second sweep was dropped, so a main run that finds another code runs
+  on the swept curve scaled to that code's F at the preset. It did at
+  every corner run so far (28 to 15 at typical at -40 C, 49 to 37 at the
+  slow corner at -40 C). A sweep deck with ``reltol=1e-3`` took 36 CPU s
+  against 80 s at ``1e-4`` but moved F by 1.3 to 6.5 %, and ``3e-4`` took
+  59 s and moved F by up to 3 % (the slow corner at 125 C, code 32, by
+  hand on the ``a_slow_125`` deck), so the tolerance was kept.
+- The ring lags VINT by about 0.3 to 0.5 us. At the slow corner at 125 C,
+  code 32, F fell from 13.5 to 12.2 MHz inside the judged half of the
+  0.5 V point and from 5.2 to 4.8 MHz at 0.35 V (``a_slow_125``), so the
+  points below the top read high after each step down. This is the likely
+  reason why the swept code's F at VREF lies above the search run's F at
+  the preset at neighbouring codes and the main run picks a lower code.
+  Windows long enough to settle to 1 % (about 1.5 us) would take the bench
+  past its time. Open.
 
 Loop simulation
 ---------------

@@ -20,7 +20,7 @@ TEMP_ENDS = (-40.0, 125.0)
 # it can, then up again to find where a stopped ring starts.
 SWEEP_DOWN = (0.25, 0.1, 0.0, -0.08, -0.15)
 SWEEP_UP = (-0.05,)
-SWEEP_SHORT = (0.2, 0.05, -0.1)
+SWEEP_SHORT = (0.2, 0.05, -0.1, -0.2)
 PUMP_POINTS = (0.15, 0.4, 0.55, 0.7)            # V, VINT points of the pump currents
 # Each window is judged over its second half, and a ring with fewer than two full
 # edges there is taken as stopped. The windows below set the lowest F read.
