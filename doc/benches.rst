@@ -175,6 +175,31 @@ the 26 lock-point runs (each a secant search of three to seven trials of
 about two CPU minutes) and the 26 model runs. A second run of the same
 tree, alone on the machine, took 66 minutes (3963 s) and ended SIGNOFF OPEN.
 
+The loop model's design runs (``build/design/model2/c_*``, schematic and
+model, two runs at a time on the shared machine) took these CPU seconds
+in ngspice, Icarus and the bench, with the wall time in parentheses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 27
+
+   * - Corner
+     - -40 C
+     - 125 C
+   * - tt
+     - 525 (8:50)
+     - 497 (8:21)
+   * - slow
+     - 517 (8:42)
+     - 462 (7:46)
+   * - fast
+     - 547 (9:16)
+     - 521 (8:49)
+
+Those runs judged code 63 over 1.0 us in the divider run and took the
+short sweep at three points. The 1.6 us window and the fourth point add
+about 30 and 5 to 15 CPU seconds.
+
 Crossings
 ---------
 

@@ -553,9 +553,10 @@ Loop model
   ``build/design/model2/``. The pump's charge per pulse is now measured
   with pulses of these widths (it was 10 ns), and an UP and DN pair of the
   same widths is compared with the model's sum. The pair gave 0.035 fC
-  against 0.039 fC in the model at typical at -40 C, -0.032 against
-  0.014 fC at the slow corner at -40 C and 0.013 against -0.032 fC at the
-  slow corner at 125 C, so the model's pair charge is within 0.05 fC.
+  against 0.039 fC in the model at typical at -40 C, 0.046 against
+  -0.016 fC at typical at 125 C (``c_tt_125``), -0.032 against 0.014 fC at
+  the slow corner at -40 C and 0.013 against -0.032 fC at the slow corner
+  at 125 C, so the model's pair charge is within 0.07 fC.
   The first cut's case keeps a zero delay, where the model ends both
   pulses at once as before.
 - The search deck judged codes 32 and 0 over 0.25 us, so it read a ring
@@ -569,7 +570,7 @@ Loop model
   (``a_slow_125``, ``c_slow_-40``), so the window is now 1.6 us.
 - The sweep points are now offsets from the VREF measured in the search
   run (+0.25, +0.1, 0, -0.08 and -0.15 V down, then -0.05 V up, and +0.2,
-  +0.05 and -0.1 V in the short sweep). At the other supply, VREF is taken
+  +0.05, -0.1 and -0.2 V in the short sweep). At the other supply, VREF is taken
   as the same share of VDD and measured again in the sweep (0.449 V at
   1.08 V and 0.550 V at 1.32 V at typical at -40 C, ``c_tt_-40``). Points
   below VREF are held 1.2 us and the floor 8 us, each judged over its
@@ -592,6 +593,22 @@ Loop model
   typical parameters with the step at 30 us and 60 us in all settled at
   VINT = 0.544 V, 21.7 us after the step. The bench now steps at 30 us and
   runs 60 us.
+- At typical at 125 C the supply step still did not lock with the step at
+  30 us (a model run on the ``c_tt_125`` parameters). At 1.08 V the loop
+  at code 7 settles with VINT near 0.365 V, below the short sweep's lowest
+  point at 1.32 V (0.449 V), where the model holds F at its end value, so
+  VINT climbed at 1.5 mV/us with no frequency change and reached the
+  measured span only about 85 us in. The short sweep now also takes a
+  point 0.2 V below VREF. The fast corner at 125 C failed the same way
+  (code 0 gives 6.35 MHz at 0.35 V and 1.08 V against a lock near
+  5.01 MHz, ``c_fast_125``), and so did band hold at the fast corner at
+  -40 C (code 4 gives 6.98 MHz at 0.45 V at 125 C against 5.01 MHz,
+  ``c_fast_-40``). Neither was rerun with the new point.
+- At the fast corner at 125 C the eight release runs of 24 us had not
+  settled, since the loop there takes 43.7 us from EN (``c_fast_125``).
+  On that run's parameters, 60 us release runs all locked 35.7 to 36.4 us
+  in (model runs by hand). Release and band hold now run 60 us, like the
+  main run. This was not rerun on the bench.
 - The bench took 10 minutes of wall time at typical at -40 C with the
   windows above and a second sweep whenever the main run found another
   code (``a_tt_-40``, ``b_tt_-40``, both cut off by the bench's limit).

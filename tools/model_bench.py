@@ -856,7 +856,7 @@ def main():
 
     # RELEASE PHASES
     # The code is given and LOOP_EN steps over one drive period, so each run skips the search.
-    release = [locks(f"release_{k}", main_params, 24.0, code=code, loop_en_us=f"{4.0 + k * drive / RELEASE_PHASES / 1000:.6f}")
+    release = [locks(f"release_{k}", main_params, STOP_MAIN, code=code, loop_en_us=f"{4.0 + k * drive / RELEASE_PHASES / 1000:.6f}")
                for k in range(RELEASE_PHASES)]
     figures["release_locked"] = int(all(release))
 
@@ -876,7 +876,7 @@ def main():
                  f"F = {4e3 / lock_drive_period(bridge_other['bridge_tau'], bridge_other['bridge_step']):.3f} MHz")
     hold_params = os.path.join(folder, "hold.params")
     write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other, divide=divide)
-    figures["band_hold_locked"] = locks("band_hold", hold_params, 24.0, code=code, loop_en_us=4.0)
+    figures["band_hold_locked"] = locks("band_hold", hold_params, STOP_MAIN, code=code, loop_en_us=4.0)
 
     # SUPPLY STEP FROM 1.08 V TO 1.32 V WHILE LOCKED
     supply_params = {}
