@@ -196,9 +196,11 @@ in ngspice, Icarus and the bench, with the wall time in parentheses:
      - 547 (9:16)
      - 521 (8:49)
 
-Those runs judged code 63 over 1.0 us in the divider run and took the
-short sweep at three points. The 1.6 us window and the fourth point add
-about 30 and 5 to 15 CPU seconds.
+In those runs the release and band-hold cases ran 24 us and the short
+sweep took three points. The two runs at -40 C at typical and the slow
+corner judged code 63 over 1.0 us instead of 1.6 us, which costs about
+50 CPU seconds more at -40 C, and stepped the supply 12 us after LOOP_EN,
+as did the two at 125 C.
 
 Crossings
 ---------
