@@ -201,6 +201,10 @@ sweep took three points. The two runs at -40 C at typical and the slow
 corner judged code 63 over 1.0 us instead of 1.6 us, which costs about
 50 CPU seconds more at -40 C, and stepped the supply 12 us after LOOP_EN,
 as did the two at 125 C.
+Rerun with the 1.6 us window, the fourth short-sweep point and the later
+supply step (24 us release runs still), the -40 C runs took 461 CPU
+seconds (7:45) at typical and 386 (6:27) at the slow corner
+(``d_tt_-40``, ``d_slow_-40``).
 
 Crossings
 ---------

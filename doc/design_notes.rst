@@ -567,7 +567,8 @@ Loop model
   codes 63, 32 and 0 (``a_slow_125``).
 - The divider count needs two whole P periods at code 63. With 0.6 us and
   then 1.0 us at code 63 it counted none at the slow corner at both ends
-  (``a_slow_125``, ``c_slow_-40``), so the window is now 1.6 us.
+  (``a_slow_125``, ``c_slow_-40``), so the window is now 1.6 us. It then
+  counted 4, 4 at the slow corner at -40 C (``d_slow_-40``).
 - The sweep points are now offsets from the VREF measured in the search
   run (+0.25, +0.1, 0, -0.08 and -0.15 V down, then -0.05 V up, and +0.2,
   +0.05, -0.1 and -0.2 V in the short sweep). At the other supply, VREF is taken
@@ -592,7 +593,9 @@ Loop model
   at the slow corner (``c_tt_-40``, ``c_slow_-40``). A model run on the
   typical parameters with the step at 30 us and 60 us in all settled at
   VINT = 0.544 V, 21.7 us after the step. The bench now steps at 30 us and
-  runs 60 us.
+  runs 60 us. Rerun so, the case locked at typical at -40 C with VINT at
+  0.544 V and at the slow corner at -40 C at 0.559 V (``d_tt_-40``,
+  ``d_slow_-40``).
 - At typical at 125 C the supply step still did not lock with the step at
   30 us (a model run on the ``c_tt_125`` parameters). At 1.08 V the loop
   at code 7 settles with VINT near 0.365 V, below the short sweep's lowest
