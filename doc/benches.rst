@@ -32,10 +32,14 @@ simulate the cells that signoff supplies through ``$SIGNOFF_HEADER`` and
    * - ``loop_model``
      - simulates ppf, clkgen and core, gm and cco at the corner and sample,
        fits the model's parameters and runs the loop model in Icarus with
-       the real band search: lock from EN, then the release, re-enable,
-       recovery, band-hold and supply-step cases (nominal corners only)
+       the real band search: lock from EN in a 60 us run, then the release,
+       re-enable, recovery, band-hold and supply-step cases (nominal corners
+       only). The PFD reset delays come from the core's UP and DN pulses
+       below lock, and the pump's charge per pulse from pulses of that
+       width. Tuning points are offsets from the measured VREF.
      - lock_time_us, overshoot_pct, vint_lock_v, update_gain, divider_ok,
-       locked and the case figures
+       locked, reset_up_ns, reset_dn_ns, pair_charge_fc and the case
+       figures
    * - ``loop``
      - whole circuit from EN, band search co-simulated, stops 7 us after
        LOOP_EN
@@ -182,6 +186,37 @@ the second pass on the fine grid; ``lockpoint`` 340 s (5:45) and 846 s
 slow corner, and 806 s (13:32) and 1066 s (17:54) at the fast corner at
 125 and -40 C. ``lockpoint_supply`` at typical reached its 30-minute limit
 after 1745 CPU seconds (see the design notes, Lock point).
+
+The loop model's design runs (``build/design/model2/c_*``, schematic and
+model, two runs at a time on the shared machine) took these CPU seconds
+in ngspice, Icarus and the bench, with the wall time in parentheses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 27
+
+   * - Corner
+     - -40 C
+     - 125 C
+   * - tt
+     - 525 (8:50)
+     - 497 (8:21)
+   * - slow
+     - 517 (8:42)
+     - 462 (7:46)
+   * - fast
+     - 547 (9:16)
+     - 521 (8:49)
+
+In those runs the release and band-hold cases ran 24 us and the short
+sweep took three points. The two runs at -40 C at typical and the slow
+corner judged code 63 over 1.0 us instead of 1.6 us, which costs about
+50 CPU seconds more at -40 C, and stepped the supply 12 us after LOOP_EN,
+as did the two at 125 C.
+Rerun with the 1.6 us window, the fourth short-sweep point and the later
+supply step (24 us release runs still), the -40 C runs took 461 CPU
+seconds (7:45) at typical and 386 (6:27) at the slow corner
+(``d_tt_-40``, ``d_slow_-40``).
 
 Crossings
 ---------
