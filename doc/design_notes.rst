@@ -250,7 +250,8 @@ Lock point
 - Mismatch sample 9 at the slow corner at -40 C reads 0.000 nA of pump
   current from 12.56 to 12.65 MHz, so the PFDs give no pulse on either side
   over about 0.7 % of F, and no lock point is found. A dead band of that
-  width holds the reading anywhere inside it. Open.
+  width holds the reading anywhere inside it. The PFD's reset delay
+  removed it (Detector).
 
 - With the ramp-fed replica and the input filter (the committed design),
   the first ``lockpoint_supply`` run at typical (design before the 5 % CG
@@ -500,10 +501,12 @@ Transconductor and CCO
   the 8.2 MHz target. The search then ends at code 0 and the model locks
   at VINT = 0.404 V (``loop_model4_fast_125``), where the release, recovery,
   band-hold and supply-step cases do not lock. About 7 % less current at
-  the preset would centre the band. Open.
+  the preset would centre the band. The span was widened later in this
+  section.
 - The ring on the floor runs at 0.6 to 1.2 MHz, below the model bench's
   2 MHz detection, so the model still takes the ring as stopped at
-  VINT = 0 V and the recovery case does not lock. Open.
+  VINT = 0 V and the recovery case does not lock. The model bench now
+  reads the floor over 8 us (Loop model).
 - loop_model at the slow corner at -40 C with three mismatch samples
   (``loop_model4_slow_-40_mc3``, samples 1 to 3 of the ten that the row
   takes) locks every sample in 26.5 to 35.0 us, sample 3 included, with the
@@ -796,13 +799,13 @@ Loop model
 - With the measured points the curve is steep at the lock. At typical,
   -40 C, F at code 32 went from 8.02 MHz at the preset (0.523 V) to
   12.08 MHz at 0.55 V, so the per-update gain is 0.122 with 4.84 pF
-  (loop_model, build/design/model/v5_tt_-40), above its 0.1 limit, where
+  (loop_model, ``build/design/model/v5_tt_-40``), above its 0.1 limit, where
   the unsettled curve had given 0.035.
 - The supply step at typical at -40 C settles at 1.32 V with VINT at
   0.539 V, but the short sweep there read the ring as stopped at 0.40 V, so
   its measured span is 0.55 to 0.70 V and the settled run does not count as
-  lock (v5_tt_-40). A fourth point at 0.5 V would cover it, but took the
-  bench past its 10 minutes at that corner (v6_tt_-40, a time-out).
+  lock (``v5_tt_-40``). A fourth point at 0.5 V would cover it, but took the
+  bench past its 10 minutes at that corner (``v6_tt_-40``, a time-out).
 - The ring does not run on the floor current at -40 C. Started by EN with
   VINT held at 0 V, it made one F edge about 1 us after EN and none in the
   next 1.3 us at typical and at the slow corner (``floor_mhz`` 0), and it
@@ -811,34 +814,34 @@ Loop model
 - Band hold from -40 C to 125 C fails on the circuit's fine range. The code
   found at -40 C gives 7.57 MHz at typical and 8.39 MHz at the slow corner
   at 125 C with VINT at 0.40 V, against a lock near 6.24 and 8.00 MHz, so
-  the loop would need VINT below the window (v5_tt_-40, v5_slow_-40). At
+  the loop would need VINT below the window (``v5_tt_-40``, ``v5_slow_-40``). At
   typical the model settles there with VINT at 0.284 V.
 - At the slow corner at -40 C the ring at code 63 with VINT at the preset
   made its first F edge 1.1 us after EN and then edges 290, 22 and 163 ns
   apart, so F at the preset read 0 for code 63. The model's codes above 32
   then fall towards 0, and the code that the main run finds changes from
-  one sweep to the next (63, 46, then 38 in v5_slow_-40). With the short
+  one sweep to the next (63, 46, then 38 in ``v5_slow_-40``). With the short
   sweep at four points the main run at code 46 did not lock in 40 us
-  (v6_slow_-40). The search deck needs a longer start or to start at
+  (``v6_slow_-40``). The search deck needs a longer start or to start at
   code 32, as the band search does.
 - At the slow corner at 125 C, F at the preset read 0 at codes 32 and 0,
   since the search deck's judged 0.25 us needs two full F edges and so
   reads a ring below 4 MHz as stopped. Codes below 59 were then scaled
   towards 0, and the main run ended at code 52, where F at VINT 0.40 V is
   8.89 MHz against a lock near 8.00 MHz, with no lock in 40 us
-  (v5_slow_125). The search deck needs longer windows at its low codes.
+  (``v5_slow_125``). The search deck needs longer windows at its low codes.
 - At the fast corner at -40 C, VREF is 0.581 V. The sweep at code 17 read
   11.29 MHz at 0.6 V and the ring as stopped at 0.5 V and below, so the
   lock near 8.24 MHz falls between measured points and outside the
   measured running span of 0.6 to 0.75 V, and the main run is not judged
-  locked (v5_fast_-40). The sweep's points are absolute, while the ring's
+  locked (``v5_fast_-40``). The sweep's points are absolute, while the ring's
   range follows VREF, which runs from 0.433 to 0.581 V over the corners.
   They should be taken at offsets from the measured VREF.
 - At the fast corner at 125 C the divider run at 0.2 ns gave 4, 4, 4, 4 F
   edges per P period, and the ring ran on the floor at 3.08 MHz. VINT then
   rose from 0 to 0.29 V in the 30 us recovery run, and the eight release
   runs had not settled by their 24 us end, with a per-update gain of 0.018
-  there (v5_fast_125). With the same parameters an 80 us recovery run and
+  there (``v5_fast_125``). With the same parameters an 80 us recovery run and
   a 60 us release run settled, but the lock was read 76 and 55 us in, near
   their ends, so these cases are bounded by their run lengths and the slow
   loop at this corner, not by a dead state.
