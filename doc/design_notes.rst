@@ -977,6 +977,19 @@ Loop model
   Windows long enough to settle to 1 % (about 1.5 us) would take the bench
   past its time. Open.
 
+- On the whole design (full Q-side replica, PFD reset delay, the pump's
+  follower and cascode, the widened code span and the 23 um bridge
+  capacitors) the model bench locked at every corner and end
+  (``build/design/int4``, schematic blocks and the model): 29.3 and
+  34.0 us at typical at -40 and 125 C, 30.4 and 27.6 us at the slow corner,
+  23.2 and 37.0 us at the fast corner, overshoot under 0.01 %, VINT at lock
+  0.458 to 0.560 V. The release, re-enable, recovery, band-hold and
+  supply-step cases all locked. The per-update gain was 0.049 to 0.083,
+  except 0.1005 at the fast corner at 125 C, where the search ends on code
+  4. Eight of the ten mismatch samples at the slow corner at -40 C locked
+  in 26.3 to 31.0 us before that run was stopped for the full sign-off
+  run; the other two had not finished.
+
 Loop simulation
 ---------------
 
