@@ -985,8 +985,8 @@ Loop model
   23.2 and 37.0 us at the fast corner, overshoot under 0.01 %, VINT at lock
   0.458 to 0.560 V. The release, re-enable, recovery, band-hold and
   supply-step cases all locked. The per-update gain was 0.049 to 0.083,
-  except 0.1005 at the fast corner at 125 C, where the search ends on code
-  4. Seven of the ten mismatch samples at the slow corner at -40 C locked
+  except 0.1005 at the fast corner at 125 C, where the search ends on
+  code 4. Seven of the ten mismatch samples at the slow corner at -40 C locked
   in 26.3 to 31.0 us before that run was stopped for the full sign-off
   run; the other three had not finished.
 
