@@ -53,32 +53,31 @@ Figures at -40 C and 125 C are given as a pair.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| Lock point found, stable polarity (`lock_point`) | a zero of the held pump current | 9.954 / 6.077 MHz | 12.654 / 7.665 MHz | 8.008 / 4.908 MHz | lock point | met |
-| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | 9 of 10 / 10 of 10 | | lock point | open: sample 9 at -40 C has a 0.7 % dead band |
-| Supply sensitivity from the lock points at 27 C (`lock_point_supply`) | 1.0 C/V | 3.04 C/V | | | lock point | open |
-| Lock time from EN, search included (`model_lock_time`) | 40 us | 35.6 / 37.4 us | 37.4 / 26.3 us | 22.9 us / no figure | model | open: clkgen does not divide by four at the fast corner hot |
-| VINT overshoot (`model_overshoot`) | 25 % | 0.015 / 0 % | 0.036 / 0.014 % | 0.003 % / no figure | model | open, as lock time |
-| VINT at lock (`model_vint_window`) | 0.4 to 0.7 V | 0.562 / 0.421 V | 0.560 / 0.431 V | 0.569 V / no figure | model | open, as lock time |
-| Per-update gain (`model_update_gain`) | 0.1 | 0.035 / 0.047 | 0.020 / 0.042 | 0.056 / no figure | model | open, as lock time |
-| Release phases, re-enable | all lock | re-enable 1 / 1 | release 1 / 1 | release 1 / no figure | model | re-enable met, release open |
-| Recovery from VINT = 0 V, band hold, supply step | lock | 0, 0, 0 / 0, 1, 0 | 0, 0, 1 / 0, 1, 0 | 0, 0, 0 / no figure | model | open |
-| Mismatch samples lock (`model_mismatch`) | every sample | | 4 of 10 / 10 of 10 | | model | open |
-| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run 1.3 to 3.3 us after the start | same | same or the 6-minute limit | schematic | open ('tool:') |
-| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.29 / 0.65 % | 0.31 / 0.59 % | 0.46 / 0.99 % | schematic | met |
-| Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 41 ps | 94 ps | 204 ps | schematic | open |
-| Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -14.49 / +13.84 mV | | schematic | met |
-| Detector hysteresis | 1 mV | 0.033 mV | 0.017 mV | 0.356 mV | schematic | met |
+| Lock point found, stable polarity (`lock_point`) | a zero of the held pump current | 9.900 / 6.000 MHz | 12.663 / 7.649 MHz | 7.970 / 4.840 MHz | lock point | met |
+| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | LPM_SLOW | | lock point | open ('tool:'): ngspice found no operating point for sample 2 at -40 C |
+| Supply sensitivity from the lock points at 27 C (`lock_point_supply`) | 1.0 C/V | 1.47 C/V | | | lock point | open |
+| Lock time from EN, search included (`model_lock_time`) | 40 us | 29.3 / 34.0 us | 30.4 / 27.6 us | 23.2 / 37.0 us | model | met |
+| VINT overshoot (`model_overshoot`) | 25 % | 0 / 0 % | 0 / 0.003 % | 0 / 0 % | model | met |
+| VINT at lock (`model_vint_window`) | 0.4 to 0.7 V | 0.533 / 0.468 V | 0.501 / 0.458 V | 0.560 / 0.475 V | model | met |
+| Per-update gain (`model_update_gain`) | 0.1 | 0.063 / 0.082 | 0.049 / 0.061 | 0.083 / 0.1005 | model | open at the fast corner hot |
+| Release phases, re-enable, recovery from VINT = 0 V, band hold, supply step | all lock | all lock | all lock | all lock | model | met |
+| Mismatch samples lock (`model_mismatch`) | every sample | | MM_SLOW | | model | MM_STATE |
+| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:') |
+| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.21 / 0.41 % | 0.48 / 1.02 % | 0.27 / 0.75 % | schematic | met |
+| Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 28.8 ps | 100.2 ps | 15.4 ps | schematic | open at typical and the slow corner |
+| Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -14.31 / +16.50 mV | | schematic | open (was met before the input filter) |
+| Detector hysteresis | 1 mV | 0.010 mV | 0.050 mV | 0.263 mV | schematic | met |
 | PFD polarity and missed edges | right | right | right | right | schematic | met |
-| Bridge driver on-resistance | 0.1 % at the slow corner | 0.044 % | no figure (ngspice stops the run) | 0.027 % | schematic | open ('tool:') |
-| Detection delay change, 1.08 to 1.32 V | 20 ps | 317.5 ps | no figure | 566.5 ps | schematic | open |
-| CCO top, code 63, VINT 0.7 V | 16 MHz at the slow corner | | 33.1 MHz | | schematic | met |
-| CCO bottom, code 0, VINT 0.4 V | 4.5 MHz at the fast corner | | | 3.57 MHz | schematic | met |
-| F(0.4 V)/F(0.5 V) | at most 0.55 | 0.153 / 0.426 | 0.170 / 0.472 | 0.401 / 0.536 | schematic | met |
-| F(0.7 V)/F(0.5 V) | at least 1.9 | 4.66 / 2.13 | 2.42 / 1.78 | 11.4 / 2.51 | schematic | open at the slow corner hot |
-| Band step | 3 % | 1.16 / 0.87 % | 1.09 / 0.91 % | 5.94 / 0.71 % | schematic | open at the fast corner cold |
-| Start-up from a supply ramp | started | 0 / 1 | 0 / 1 | 1 / 1 | schematic | open at -40 C |
+| Bridge driver on-resistance | 0.1 % at the slow corner | 0.044 % | 0.081 % | | schematic | met |
+| Detection delay change, 1.08 to 1.32 V | 20 ps | no figure (ngspice stopped one transient; 48 ps printed) | 72 ps | no figure (ngspice stopped) | schematic | open |
+| CCO top, code 63, VINT 0.7 V | 16 MHz at the slow corner | | 42.7 MHz | | schematic | met |
+| CCO bottom, code 0, VINT 0.4 V | 4.5 MHz at the fast corner | | | 2.64 MHz | schematic | met |
+| F(0.4 V)/F(0.5 V) | at most 0.55 | 0.207 / 0.420 | 0.234 / 0.442 | 0.349 / 0.463 | schematic | met |
+| F(0.7 V)/F(0.5 V) | at least 1.9 | 3.65 / 2.38 | 2.55 / 2.06 | 6.30 / 2.75 | schematic | met |
+| Band step | 3 % | 1.43 / 1.22 % | 1.40 / 1.21 % | 1.52 / 1.11 % | schematic | met |
+| Start-up from a supply ramp, and the ring on the floor current alone | started | 1 / 1 | 1 / 1 | 1 / 1 | schematic | met |
 
-The supply drew 48 to 63 uA at typical during the search and after LOOP_EN in a design run of the loop deck on the restoring ngspice build (not sign-off), against 70 uA.
+The supply drew 48 to 63 uA at typical during the search and after LOOP_EN in a design run of the loop deck on the restoring ngspice build (not sign-off), against 70 uA. That run predates the full Q-side replica, which adds several microamps that have not been measured yet.
 
 ## Commands
 
