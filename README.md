@@ -54,7 +54,7 @@ Figures at -40 C and 125 C are given as a pair.
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
 | Lock point found, stable polarity (`lock_point`) | a zero of the held pump current | 9.900 / 6.000 MHz | 12.663 / 7.649 MHz | 7.970 / 4.840 MHz | lock point | met |
-| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | LPM_SLOW | | lock point | open ('tool:'): ngspice found no operating point for sample 2 at -40 C |
+| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | 9 of 10 / 9 of 10 (12.48 to 12.77 / 7.59 to 7.72 MHz) | | lock point | open ('tool:'): ngspice voided sample 2 at -40 C and sample 7 at 125 C |
 | Supply sensitivity from the lock points at 27 C (`lock_point_supply`) | 1.0 C/V | 1.47 C/V | | | lock point | open |
 | Lock time from EN, search included (`model_lock_time`) | 40 us | 29.3 / 34.0 us | 30.4 / 27.6 us | 23.2 / 37.0 us | model | met |
 | VINT overshoot (`model_overshoot`) | 25 % | 0 / 0 % | 0 / 0.003 % | 0 / 0 % | model | met |
