@@ -176,6 +176,13 @@ detpath's circuit, one supply per run, from the schematic):
   2 ns step limit and again with 1 ns. With 0.5 ns it ran through and met
   both rows, so its transients now use 0.5 ns.
 
+- On the merged design (input filter, full Q-side replica, PFD reset
+  delay) ``offset`` over the 30 samples at the slow corner gave a mean of
+  +1.09 mV and a sigma of 5.14 mV, so -14.31 and +16.50 mV at 3 sigma
+  against 15 mV (``.ci/run``). Before the merge it gave -14.49 and
+  +13.84 mV. The input filter carries no DC current into the input pair,
+  so the shift is not yet explained. Open.
+
 Charge pump
 -----------
 
@@ -354,6 +361,14 @@ Lock point
   too small" at typical (1.98 us) and at the fast corner (0.83 us). The
   lock-point trials took about 8 minutes each on the loaded machine, so
   the supply bench took about 50 minutes, and its limit is now 75.
+
+- In the sign-off run two of the twenty mismatch runs at the slow corner
+  were voided by ngspice in their first trial. Sample 2 at -40 C found no
+  operating point (gmin stepping, source stepping and the transient
+  operating point all failed) and sample 7 at 125 C stopped with
+  "timestep too small" at 1.70 us. The other eighteen found their lock
+  points. A retry of a failed trial with other solver options, as the
+  model bench does, is the next step.
 
 Transconductor and CCO
 ----------------------
