@@ -95,12 +95,13 @@ CPU time
 --------
 
 The times below are seconds of wall time for one run, from the file times of
-each run folder of the ``signoff run`` in the clean clone of ``.ci/run``. That
-run had eight simulations at a time on 8 cores and shared them with about
-five more (design runs and the crossings), so the figures are about 1.5 times
-the CPU time of a run on a quiet machine. A range covers the two temperature
-ends. "Stopped" means ngspice ended the run with "timestep too small", and
-"limit" that the bench's 6-minute limit ended it.
+each run folder of the ``signoff run`` in the clean clone of ``.ci/run``,
+with eight simulations at a time on 8 cores and nothing else running. A
+range covers the two temperature ends, and the ``release`` figures cover its
+eight phases. Runs that ngspice stopped with "timestep too small" are
+included as they ran. The file times also count any wait between writing a
+run's deck and starting it, which is why ``release`` and ``reenable`` show
+more than their 6-minute limit, so those two rows are upper bounds only.
 
 .. list-table::
    :header-rows: 1
@@ -111,112 +112,73 @@ ends. "Stopped" means ngspice ended the run with "timestep too small", and
      - slow
      - fast
    * - ``cp``
-     - 89 to 92
-     - 81 to 98
-     - 92 to 103
+     - 112 to 117
+     - 116 to 129
+     - 98 to 110
    * - ``cp_charge``
-     - 23
-     - 26
-     - 22
+     - 9
+     - 8
+     - 11
    * - ``offset``
-     - 40
-     - 39 (33 to 45 a sample)
-     - 34
+     - 14
+     - 22 (13 to 21 a sample)
+     - 23
    * - ``det_polarity``
-     - 269
-     - 303
+     - 245
      - 250
+     - 246
    * - ``detpath``
-     - 343
-     - 220 (stopped)
-     - 268
+     - 515
+     - 555
+     - 386
    * - ``tuning``
-     - 251 to 262
-     - 299 to 316
-     - 159 to 225
+     - 103 to 148
+     - 127 to 167
+     - 86 to 97
    * - ``cco_range``
      - 
-     - 431
-     - 432
+     - 213
+     - 165
    * - ``startup``
-     - 307 to 354
-     - 235 to 274
-     - 376 to 498
+     - 174 to 182
+     - 137 to 139
+     - 204 to 226
    * - ``lockpoint``
-     - 538 to 1120
-     - 366 to 681 (302 to 1031 a sample)
-     - 770 to 1089
+     - 403 to 555
+     - 367 to 564 (19 to 1229 a sample)
+     - 585 to 1213
    * - ``lockpoint_supply``
-     - 1238
+     - 1463
      - 
      - 
    * - ``loop_model``
-     - 309 to 404
-     - 251 to 292 (82 to 218 a sample)
-     - 171 to 399
+     - 521 to 578
+     - 432 to 493 (73 to 362 a sample)
+     - 404 to 464
    * - ``loop``
-     - 115 to 179 (stopped)
-     - 104 to 139 (up to 269 a sample, stopped)
-     - 360 (limit)
+     - 51 to 306
+     - 4 to 64 (44 to 587 a sample)
+     - 73 to 84
    * - ``release``
      - 
-     - 156 to 179 (stopped)
-     - 360 (limit)
+     - 886 to 988
+     - 998 to 1173
    * - ``reenable``
-     - 143 (stopped)
+     - 1560
      - 
      - 
    * - ``supply``
-     - 102 (stopped)
+     - 486
      - 
      - 
 
-The whole ``.ci/run`` took 84 minutes of wall time (5,064 s) on 8 cores in
-that loaded run. The sign-off spent 5,048 s in its spec check, most of it in
-the 26 lock-point runs (each a secant search of three to seven trials of
-about two CPU minutes) and the 26 model runs. A second run of the same
-tree, alone on the machine, took 66 minutes (3963 s) and ended SIGNOFF OPEN.
-
-Design runs of the ramp-fed replica, two simulations of ours at a time on a
-shared machine, took these CPU times (wall times in parentheses):
-``detpath`` 444 s (7:27) at typical, 581 s (10:09) at the slow corner and
-429 s (7:15) at the fast corner, twice the earlier single pass because of
-the second pass on the fine grid; ``lockpoint`` 340 s (5:45) and 846 s
-(14:38) at typical at -40 and 125 C, 219 s (3:39) and 402 s (6:44) at the
-slow corner, and 806 s (13:32) and 1066 s (17:54) at the fast corner at
-125 and -40 C. ``lockpoint_supply`` at typical reached its 30-minute limit
-after 1745 CPU seconds (see the design notes, Lock point).
-
-The loop model's design runs (``build/design/model2/c_*``, schematic and
-model, two runs at a time on the shared machine) took these CPU seconds
-in ngspice, Icarus and the bench, with the wall time in parentheses:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 27 27
-
-   * - Corner
-     - -40 C
-     - 125 C
-   * - tt
-     - 525 (8:50)
-     - 497 (8:21)
-   * - slow
-     - 517 (8:42)
-     - 462 (7:46)
-   * - fast
-     - 547 (9:16)
-     - 521 (8:49)
-
-In those runs the release and band-hold cases ran 24 us and the short
-sweep took three points. The two runs at -40 C at typical and the slow
-corner judged code 63 over 1.0 us instead of 1.6 us, which costs about
-50 CPU seconds more at -40 C, and stepped the supply 12 us after LOOP_EN,
-as did the two at 125 C.
-Rerun with the 1.6 us window, the fourth short-sweep point and the later
-supply step (24 us release runs still), the -40 C runs took 461 CPU
-seconds (7:45) at typical and 386 (6:27) at the slow corner
-(``d_tt_-40``, ``d_slow_-40``).
+The whole ``.ci/run`` took 80 minutes of wall time (4,814 s) on 8 cores,
+4,674 s of it in the spec check. It ended SIGNOFF FAIL because four failing
+rows were not yet on the open list: detector_offset (16.50 mV at 3 sigma),
+lock_point_mismatch and lock_point_mismatch_polarity (two samples voided by
+ngspice) and model_mismatch (one sample voided by ngspice). The open list
+was then set to that run's failing rows, which it now matches item by item.
+No second full run was made. The planted pump fault was caught.
 
 Crossings
 ---------

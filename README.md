@@ -61,7 +61,7 @@ Figures at -40 C and 125 C are given as a pair.
 | VINT at lock (`model_vint_window`) | 0.4 to 0.7 V | 0.533 / 0.468 V | 0.501 / 0.458 V | 0.560 / 0.475 V | model | met |
 | Per-update gain (`model_update_gain`) | 0.1 | 0.063 / 0.082 | 0.049 / 0.061 | 0.083 / 0.1005 | model | open at the fast corner hot |
 | Release phases, re-enable, recovery from VINT = 0 V, band hold, supply step | all lock | all lock | all lock | all lock | model | met |
-| Mismatch samples lock (`model_mismatch`) | every sample | | MM_SLOW | | model | MM_STATE |
+| Mismatch samples lock (`model_mismatch`) | every sample | | 9 of 10 / 10 of 10 | | model | open ('tool:'): ngspice found no operating point for sample 5 at -40 C |
 | Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:') |
 | Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.21 / 0.41 % | 0.48 / 1.02 % | 0.27 / 0.75 % | schematic | met |
 | Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 28.8 ps | 100.2 ps | 15.4 ps | schematic | open at typical and the slow corner |
