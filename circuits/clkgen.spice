@@ -88,7 +88,7 @@ xrqbh rqb7 rqb VSS rsil w=0.5u l=52.1u b=9
 * The divider is capacitive at the edge and resistive at DC, with R1 CS = R2 CG, so it has no slow settling
 * and holds its mean at VDD/2 from the first edge. Both ratios are of like devices and track.
 xcqs nq rq cap_cmim w=13.6u l=13.6u
-xcqg nq vcm cap_cmim w=33.6u l=33.6u  ; CG, sets the slope to match the filtered bridge
+xcqg nq vcm cap_cmim w=33.6u l=33.6u  ; CG, set to match the filtered bridge with 23.7 um bridge capacitors, not yet re-tuned to 23 um
 xrq1 rq nq VSS rhigh w=0.5u l=618u  ; R1, about 1.9 Mohm
 xrq2 nq vcm VSS rhigh w=0.5u l=102u  ; R2
 xcqbs nqb rqb cap_cmim w=13.6u l=13.6u

@@ -25,7 +25,7 @@ xppb vcp vcp VDD VDD sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * UP SOURCE
 xpu cu vbp VDD VDD sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xpuc su vcp cu VDD sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; narrow, because the charge this node holds between pulses reaches VINT at each UP pulse
+xpuc su vcp cu VDD sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; narrow, because this node's charge reaches VINT at each UP pulse (0.34 fC at 4 um, 0.09 fC at 1 um, fast, 1.08 V)
 
 * DN SINK
 xnd cd VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -42,7 +42,7 @@ xsdi idle dnb sd VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.
 * IDLE FOLLOWER
 * A single-stage amplifier in unity gain holds the idle branch at VINT. While the loop is open its input
 * is VREF and it drives VINT through the preset switch, so it also sets the preset.
-xft ft VBN VSS VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 2 uA, so the idle node recovers between pulses
+xft ft VBN VSS VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 2 uA. At 1 uA the idle node sagged 42 mV in a 20 ns UP pulse
 xfa fa fin ft VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xfb idle idle ft VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * The loads are cascoded so both mirror halves keep one drain voltage. Without it the offset
@@ -64,7 +64,7 @@ xtgn VINT lenb idle VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtgp VINT LOOP_EN idle VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * INTEGRATOR
-* About 0.58 uA into 4.8 pF gives a per-update gain of 0.02 to 0.06 where the model locks.
+* About 0.58 uA into 4.8 pF gives a per-update gain of 0.049 to 0.1005 over the corners on the model.
 xcint1 VINT VSS cap_cmim w=40u l=40u
 xcint2 VINT VSS cap_cmim w=40u l=40u
 .ends cp

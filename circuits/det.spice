@@ -10,7 +10,8 @@ xmbp vbp vbp VDD VDD sg13_lv_pmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=24.68u pd
 * INPUT FILTER
 * The Q-side replica reaches its crossing about 20 ns after Q, because its input ramp must start well below
 * its crossing to stay linear through the preamplifier's delay. The same kinds of rsil and cap_cmim delay X and
-* Y here by as much, so the lock phase stays where it was, and the two delays track over corner and temperature.
+* Y here by about as much, and the two delays track over corner and temperature. The filter also loads the bridge,
+* which lowered every lock point by 5 to 6.5 % before the bridge capacitors were cut.
 * A ramp passes a single pole delayed but with its slope kept.
 xrfxa X rfx1 VSS rsil w=0.5u l=52.1u b=9
 xrfxb rfx1 rfx2 VSS rsil w=0.5u l=52.1u b=9
@@ -117,7 +118,8 @@ xmdn dnr bothrd dnf bothfd dnb VDD VSS det_aoi22
 xdno dnb DN VDD VSS det_inv
 .ends det
 
-* Four long-channel inverters, 0.35 to 0.8 ns over the corners, supplies and temperatures.
+* Four long-channel inverters, 0.35 to 0.8 ns over the corners, supplies and temperatures. With the gates
+* around them, UP and DN end 0.46 to 1.24 ns after the later edge (loop_model).
 .subckt det_delay A Y VDD VSS
 xn1 a1 A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xp1 a1 A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

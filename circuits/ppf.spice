@@ -22,7 +22,7 @@ xr2h n2g Y VSS rsil w=0.5u l=52.1u b=9
 
 * BRIDGE CAPACITORS
 * Top plates face the outputs, so the bottom-plate parasitic lands on the low-impedance drive. The 23 um square
-* keeps the typical lock near 7.9 MHz at 27 C with the detector's input filter on X and Y.
+* puts the typical lock at 7.85 MHz at 27 C and 1.08 V with the detector's input filter on X and Y.
 xc1 X PB cap_cmim w=23u l=23u
 xc2 Y P cap_cmim w=23u l=23u
 

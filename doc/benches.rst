@@ -232,8 +232,9 @@ ranges, from ``crossings/vigmet.toml``. All figures are from the schematic.
      - 4.879
      - 12.764
 
-The blocks work at every crossing. The two misses are those of the corners
-and are listed in ``signoff/pending``.
+These crossings were run on the previous design (old Q-side replica, PFD without its reset delay, old gm and ring) and have not been rerun since, so they stand for that design only. The blocks worked at every crossing. The two misses
+(detection delay change and start-up cold) were those of the corners then. They are no longer listed
+in ``signoff/pending`` because no run of the present design has been made at these crossings.
 
 Design runs on the restoring ngspice build
 ------------------------------------------

@@ -33,30 +33,28 @@ def test_crossings_rising_and_falling_are_interpolated():
 
 
 # MODEL INPUT
-def test_model_refuses_parameters_without_tuning_curve(tmp_path):
+FIRST_CUT_PARAMS = os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")
+
+
+def assert_model_refuses(tmp_path, text):
     params = tmp_path / "bad.params"
-    params.write_text("vdd 1.2\nbridge_tau 150\nbridge_step 0.333\nc_int 5\npump 0.5 0.5 0.5\n")
+    params.write_text(text)
     binary = loopmodel.compile_model(str(tmp_path))
     with pytest.raises(loopmodel.MeasureError):
         loopmodel.run_model(binary, str(params), str(tmp_path / "run.rec"), 5.0)
+
+
+def test_model_refuses_parameters_without_tuning_curve(tmp_path):
+    assert_model_refuses(tmp_path, "vdd 1.2\nbridge_tau 150\nbridge_step 0.333\nc_int 5\npump 0.5 0.5 0.5\n")
 
 
 def test_model_refuses_unknown_parameter(tmp_path):
-    source = os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")
-    params = tmp_path / "bad.params"
-    params.write_text(open(source).read() + "bridge_tao 150\n")
-    binary = loopmodel.compile_model(str(tmp_path))
-    with pytest.raises(loopmodel.MeasureError):
-        loopmodel.run_model(binary, str(params), str(tmp_path / "run.rec"), 5.0)
+    assert_model_refuses(tmp_path, open(FIRST_CUT_PARAMS).read() + "bridge_tao 150\n")
 
 
 def test_model_refuses_parameters_without_a_block_figure(tmp_path):
-    source = os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")
-    params = tmp_path / "bad.params"
-    params.write_text("".join(line for line in open(source) if not line.startswith("det_delay")))
-    binary = loopmodel.compile_model(str(tmp_path))
-    with pytest.raises(loopmodel.MeasureError):
-        loopmodel.run_model(binary, str(params), str(tmp_path / "run.rec"), 5.0)
+    text = "".join(line for line in open(FIRST_CUT_PARAMS) if not line.startswith("det_delay"))
+    assert_model_refuses(tmp_path, text)
 
 
 # LOOP GAIN
@@ -107,12 +105,7 @@ def test_divide_pattern_needs_edges():
 
 
 def test_model_refuses_a_divide_step_above_three(tmp_path):
-    source = os.path.join(loopmodel.ROOT, "tests", "cases", "first_cut_loop.params")
-    params = tmp_path / "bad.params"
-    params.write_text(open(source).read() + "divide 4\n")
-    binary = loopmodel.compile_model(str(tmp_path))
-    with pytest.raises(loopmodel.MeasureError):
-        loopmodel.run_model(binary, str(params), str(tmp_path / "run.rec"), 5.0)
+    assert_model_refuses(tmp_path, open(FIRST_CUT_PARAMS).read() + "divide 4\n")
 
 
 def test_model_divide_pattern_sets_the_drive_frequency(tmp_path):
