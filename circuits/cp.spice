@@ -64,7 +64,7 @@ xtgn VINT lenb idle VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtgp VINT LOOP_EN idle VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * INTEGRATOR
-* About 0.58 uA into 4.8 pF gives a per-update gain of 0.049 to 0.1005 over the corners on the model.
-xcint1 VINT VSS cap_cmim w=40u l=40u
-xcint2 VINT VSS cap_cmim w=40u l=40u
+* About 0.58 uA into 5.0 pF. At 4.8 pF the model's per-update gain reached 0.1005 at the fast corner hot.
+xcint1 VINT VSS cap_cmim w=41u l=41u
+xcint2 VINT VSS cap_cmim w=41u l=41u
 .ends cp
