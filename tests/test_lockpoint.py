@@ -140,3 +140,57 @@ def test_dead_zone_pump_converges():
     dead = lambda f: -GAIN * max(0.0, abs(f / F_LOCK - 1) - 1e-4) * (1 if f > F_LOCK else -1)
     f_lock, slope, _ = lockpoint.secant_search(dead, 8.2e6)
     assert f_lock == pytest.approx(F_LOCK, rel=3e-4)
+
+
+# SOLVER RETRIES
+TRIAL_DECK = "* trial\n.option chgtol=1e-17\n\n.control\nset num_threads=1\ntran 1n 1.6e-06\n.endc\n.end\n"
+
+
+def scripted_runs(outcomes):
+    """A stand-in for ngspice: each call takes the next outcome, an error text or None."""
+    decks = []
+
+    def run(path, log_path):
+        decks.append(path.read_text())
+        outcome = outcomes[len(decks) - 1]
+        Path(log_path).write_text(outcome or "ipump = 1e-9\n")
+        if outcome:
+            raise lockpoint.SimulationError(f"ngspice: {outcome}")
+        return "ipump = 1e-9\n"
+    return run, decks
+
+
+def test_operating_point_failure_starts_from_zero(tmp_path):
+    stop = "Error: Transient op failed, timestep too small"
+    run, decks = scripted_runs([stop, stop, None])
+    text = lockpoint.run_with_retries(tmp_path / "t.sp", tmp_path / "t.log", TRIAL_DECK, run=run)
+    assert text == "ipump = 1e-9\n"
+    assert len(decks) == 3
+    assert decks[0] == TRIAL_DECK
+    assert ".option method=trap" in decks[1] and "uic" not in decks[1]
+    assert "tran 1n 1.6e-06 uic" in decks[2] and "method=trap" not in decks[2]
+
+
+def test_every_setting_stopped_fails(tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1.7e-06"
+    run, decks = scripted_runs([stop] * 4)
+    with pytest.raises(lockpoint.SimulationError, match="every solver setting"):
+        lockpoint.run_with_retries(tmp_path / "t.sp", tmp_path / "t.log", TRIAL_DECK, run=run)
+    assert len(decks) == 4
+    assert "tran 0.5n 1.6e-06" in decks[3]
+
+
+def test_other_errors_are_not_retried(tmp_path):
+    run, decks = scripted_runs(["Error: no such vector v(f)", None])
+    with pytest.raises(lockpoint.SimulationError, match="no such vector"):
+        lockpoint.run_with_retries(tmp_path / "t.sp", tmp_path / "t.log", TRIAL_DECK, run=run)
+    assert len(decks) == 1
+
+
+def test_retries_that_change_nothing_are_passed_over(tmp_path):
+    deck = "* rc\n\n.control\nop\n.endc\n.end\n"
+    stop = "Error: The operating point could not be simulated successfully."
+    run, decks = scripted_runs([stop, stop])
+    with pytest.raises(lockpoint.SimulationError, match="not applicable"):
+        lockpoint.run_with_retries(tmp_path / "r.sp", tmp_path / "r.log", deck, run=run)
+    assert len(decks) == 2
