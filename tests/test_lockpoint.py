@@ -57,6 +57,13 @@ def test_flat_pump_fails():
         lockpoint.secant_search(lambda f: 0.0 if f > 0 else 1.0, 8.0e6)
 
 
+def test_dead_pump_fails():
+    # A trial started from zero left QR dead and read +-0.3 pA at every frequency.
+    noise = iter([-0.30e-12, 0.28e-12, -0.31e-12, 0.29e-12, -0.30e-12, 0.30e-12, -0.29e-12, 0.31e-12])
+    with pytest.raises(lockpoint.LockError, match="near zero"):
+        lockpoint.secant_search(lambda f: next(noise), 12.87e6)
+
+
 def test_missing_current_fails():
     with pytest.raises(lockpoint.LockError):
         lockpoint.secant_search(lambda f: float("nan"), 8.0e6)
@@ -160,15 +167,16 @@ def scripted_runs(outcomes):
     return run, decks
 
 
-def test_operating_point_failure_starts_from_zero(tmp_path):
+def test_operating_point_failure_gets_shunts(tmp_path):
     stop = "Error: Transient op failed, timestep too small"
     run, decks = scripted_runs([stop, stop, None])
     text = lockpoint.run_with_retries(tmp_path / "t.sp", tmp_path / "t.log", TRIAL_DECK, run=run)
     assert text == "ipump = 1e-9\n"
     assert len(decks) == 3
     assert decks[0] == TRIAL_DECK
-    assert ".option method=trap" in decks[1] and "uic" not in decks[1]
-    assert "tran 1n 1.6e-06 uic" in decks[2] and "method=trap" not in decks[2]
+    assert ".option method=trap" in decks[1] and "rshunt" not in decks[1]
+    assert ".option rshunt=1e12" in decks[2] and "method=trap" not in decks[2]
+    assert "uic" not in "".join(decks)
 
 
 def test_every_setting_stopped_fails(tmp_path):
@@ -190,7 +198,7 @@ def test_other_errors_are_not_retried(tmp_path):
 def test_retries_that_change_nothing_are_passed_over(tmp_path):
     deck = "* rc\n\n.control\nop\n.endc\n.end\n"
     stop = "Error: The operating point could not be simulated successfully."
-    run, decks = scripted_runs([stop, stop])
-    with pytest.raises(lockpoint.SimulationError, match="not applicable"):
+    run, decks = scripted_runs([stop, stop, stop])
+    with pytest.raises(lockpoint.SimulationError, match="half step: not applicable"):
         lockpoint.run_with_retries(tmp_path / "r.sp", tmp_path / "r.log", deck, run=run)
-    assert len(decks) == 2
+    assert len(decks) == 3

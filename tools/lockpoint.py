@@ -23,6 +23,7 @@ MAX_TRIALS = 7
 CONVERGED = 5e-4         # relative bracket or step that ends the search
 CONVERGED_PRECISE = 1e-4 # the same for the supply sensitivity
 MAX_EXTRAPOLATION = 0.02 # relative distance of the zero beyond the bracket
+MIN_CURRENT = 0.05e-9    # A, least of the largest trial current; 0.5 % from lock gives about 1 nA
 SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
 TC_STEP = 10.0           # C, either side of the corner for the reading's slope
 
@@ -112,6 +113,8 @@ def falsi(f_a, i_a, f_b, i_b):
 
 def judge(f_lock, trials):
     """Slope from the trials on either side of the zero, which must lie close to them."""
+    if max(abs(current) for _, current in trials) < MIN_CURRENT:
+        raise LockError("the pump current stayed near zero at every trial: " + describe(trials))
     below = [item for item in trials if item[0] <= f_lock]
     above = [item for item in trials if item[0] > f_lock]
     if below and above:
@@ -145,15 +148,19 @@ FATAL = re.compile(r"timestep too small|singular matrix|simulation interrupted|^
 SOLVER_STOP = re.compile(r"timestep too small|operating point could not", re.IGNORECASE)
 
 # PSP103 has no Newton limiting, so a trial can stop at one set of solver settings and
-# run through at another. A trial whose operating point cannot be found starts from all
-# nodes at zero with the supplies on (uic), which the settling periods absorb. The
-# retries moved a trial's current by under 1 nA, about 0.05 % of F.
+# run through at another. A trial whose operating point cannot be found gets 1 Tohm from
+# every node to ground, about 1 pA at 1 V. A start from zero (uic) is no retry, because
+# the replica's divider then needs microseconds to settle and QR never came.
 RETRIES = (
     ("as written", lambda deck: deck),
-    ("trapezoidal", lambda deck: deck.replace("\n.control\n", "\n.option method=trap\n.control\n", 1)),
-    ("from zero", lambda deck: re.sub(r"^(tran \S+ \S+)$", r"\1 uic", deck, count=1, flags=re.MULTILINE)),
+    ("trapezoidal", lambda deck: add_option(deck, "method=trap")),
+    ("shunted", lambda deck: add_option(deck, "rshunt=1e12")),
     ("half step", lambda deck: re.sub(r"^tran 1n ", "tran 0.5n ", deck, count=1, flags=re.MULTILINE)),
 )
+
+
+def add_option(deck, option):
+    return deck.replace("\n.control\n", f"\n.option {option}\n.control\n", 1)
 
 
 def run_with_retries(path, log_path, text, run=None):
