@@ -369,6 +369,23 @@ Lock point
   "timestep too small" at 1.70 us. The other eighteen found their lock
   points. A retry of a failed trial with other solver options, as the
   model bench does, is the next step.
+- A trial that ngspice stops now runs again with the trapezoidal method,
+  then with 1 Tohm from every node to ground (``rshunt``), then with half
+  the step. Rerun by hand on the sign-off run's netlists (schematic,
+  ``lockpoint.py`` with that run's header and cells), sample 7 at 125 C
+  locked at 7.7459 MHz (two trials went through on the trapezoidal
+  retry), and sample 2 at -40 C at 12.6191 MHz (its operating point
+  failed in every trial and was found with the shunts). On sample 2's
+  first trial the shunts moved the current from -3.335 nA to -3.654 nA
+  when cut from 1 Tohm to 10 Gohm, so 1 Tohm adds about 0.03 nA.
+- A start from zero (``uic``) was tried first for the operating point.
+  The trial then read -0.0003 nA at every frequency, and the search
+  reported a lock at 16.09 MHz between noise readings. The replica's
+  compensated divider starts from 0 V and settles over microseconds, so
+  QR never toggled and VO stayed put, at the nominal slow corner too. It
+  is not used, and the search now refuses a run whose largest trial
+  current is under 0.05 nA, a twentieth of what a trial 0.5 % off the
+  lock gives.
 
 Transconductor and CCO
 ----------------------
