@@ -377,7 +377,8 @@ Lock point
   retry), and sample 2 at -40 C at 12.6191 MHz (its operating point
   failed in every trial and was found with the shunts). On sample 2's
   first trial the shunts moved the current from -3.335 nA to -3.654 nA
-  when cut from 1 Tohm to 10 Gohm, so 1 Tohm adds about 0.03 nA.
+  when cut from 1 Tohm to 10 Gohm. If the effect scales with the shunt
+  conductance, 1 Tohm moves it by about 0.003 nA.
 - A start from zero (``uic``) was tried first for the operating point.
   The trial then read -0.0003 nA at every frequency, and the search
   reported a lock at 16.09 MHz between noise readings. The replica's
