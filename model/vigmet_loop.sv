@@ -28,8 +28,9 @@ module vigmet_loop (
   real q_up, q_dn;                      // fC per pulse beyond the current times the width
   real preset_v, preset_tau;            // V, ns
   real preset_slew;                     // V/us, 0 for none
-  real cco_tau;                         // ns, lag of the ring frequency behind its current
-  real lag;                             // ring lag over one step
+  real cco_tau;                         // ns, lag of the ring frequency behind its current at 10 MHz
+  real cco_tau_exp;                     // the lag goes as (10 MHz / F) to this power
+  real cco_tau_floor;                   // MHz, the lag is held below this F
   real cco_fstop;                       // MHz, a running ring stops below this
   real cco_fstart;                      // MHz, a stopped ring starts above this
 
@@ -72,6 +73,8 @@ module vigmet_loop (
     preset_tau = UNSET;
     preset_slew = UNSET;
     cco_tau = UNSET;
+    cco_tau_exp = UNSET;
+    cco_tau_floor = UNSET;
     cco_fstop = UNSET;
     cco_fstart = -1.0;
     while (!$feof(file)) begin
@@ -116,6 +119,8 @@ module vigmet_loop (
         else if (key == "preset_tau") preset_tau = a;
         else if (key == "preset_slew") preset_slew = a;
         else if (key == "cco_tau") cco_tau = a;
+        else if (key == "cco_tau_exp") cco_tau_exp = a;
+        else if (key == "cco_tau_floor") cco_tau_floor = a;
         else if (key == "cco_fstop") cco_fstop = a;
         else if (key == "cco_fstart") cco_fstart = a;
         else $fatal(1, "model: unknown parameter %s", key);
@@ -125,10 +130,12 @@ module vigmet_loop (
     if (vdd == UNSET || bridge_tau == UNSET || bridge_step == UNSET || det_offset == UNSET ||
         det_delay == UNSET || reset_up == UNSET || reset_dn == UNSET || p_delay == UNSET || pm_delay == UNSET || qr_delay == UNSET ||
         c_int == UNSET || q_up == UNSET || q_dn == UNSET || preset_v == UNSET ||
-        preset_tau == UNSET || preset_slew == UNSET || cco_tau == UNSET || cco_fstop == UNSET)
+        preset_tau == UNSET || preset_slew == UNSET || cco_tau == UNSET || cco_tau_exp == UNSET ||
+        cco_tau_floor == UNSET || cco_fstop == UNSET)
       $fatal(1, "model: %s lacks a block figure", parameter_file);
     if (cco_fstart < cco_fstop) cco_fstart = cco_fstop;
-    lag = $exp(-STEP / cco_tau);
+    if (cco_tau <= 0 || cco_tau_exp < 0 || cco_tau_floor <= 0)
+      $fatal(1, "model: %s has a ring lag that is not positive", parameter_file);
     if (tune_count < 2 || pump_count < 1 || vdd <= 0 || bridge_tau <= 0 || c_int <= 0 || reset_up < 0 || reset_dn < 0)
       $fatal(1, "model: %s lacks a tuning curve, pump currents or a block figure", parameter_file);
   endtask
@@ -202,6 +209,7 @@ module vigmet_loop (
   // STATE
   real  vint;                           // V
   real  f_ring;                         // MHz, present ring frequency
+  real  f_drive;                        // MHz, F that the present ring current gives
   real  phase;                          // ring cycles since the last F edge, 0 to 0.5
   logic running;
   logic stalled;                        // the ring stopped since EN rose
@@ -222,6 +230,7 @@ module vigmet_loop (
     if (!$value$plusargs("vint0=%f", vint_start)) vint_start = preset_v;
     vint   = vint_start;
     f_ring  = 0.0;
+    f_drive = 0.0;
     phase   = 0.0;
     running = 1'b0;
     stalled = 1'b0;
@@ -277,8 +286,15 @@ module vigmet_loop (
   end
 
   // RING
-  // The ring phase advances on a fixed step and each F edge is placed inside the
-  // step by interpolation, so edge times do not snap to the step.
+  // The ring current follows its static target with a lag that grows as F falls,
+  // as the gm's mirror nodes do, and the ring stops and starts on the F of its
+  // present current, not on the target. The ring phase advances on a fixed step
+  // and each F edge is placed inside the step by interpolation, so edge times do
+  // not snap to the step.
+  function automatic real lag_tau(input real f_mhz);
+    return cco_tau * ((10.0 / ((f_mhz > cco_tau_floor) ? f_mhz : cco_tau_floor)) ** cco_tau_exp);
+  endfunction
+
   int  cached_code;
   real cached_vint, cached_target;
 
@@ -294,6 +310,7 @@ module vigmet_loop (
     advance_vint();
     if (!en) begin
       f_ring  = 0.0;
+      f_drive = 0.0;
       phase   = 0.0;
       running = 1'b0;
       stalled = 1'b0;
@@ -304,13 +321,14 @@ module vigmet_loop (
         cached_target = f_static(coarse, vint);
       end
       target = cached_target;
+      f_drive = target + (f_drive - target) * $exp(-STEP / lag_tau(f_drive));
       // A ring that stalled needs more current to start again than one started by EN.
-      if (!running && target >= (stalled ? cco_fstart : cco_fstop)) running = 1'b1;
-      if (running && target < cco_fstop) begin
+      if (!running && f_drive >= (stalled ? cco_fstart : cco_fstop)) running = 1'b1;
+      if (running && f_drive < cco_fstop) begin
         running = 1'b0;
         stalled = 1'b1;
       end
-      f_ring = running ? target + (f_ring - target) * lag : 0.0;
+      f_ring = running ? f_drive : 0.0;
       if (running) begin
         phase = phase + f_ring * 1.0e-3 * STEP;
         if (phase >= 0.5) begin

@@ -189,3 +189,114 @@ def lock_figures(record, vint_range=(0.0, float("inf"))):
         "overshoot_pct": overshoot(record["samples"], closed, vint, edges),
         "code": [event[2] for event in record["closes"] if event[1] == 1][-1],
     }
+
+
+# RING LAG
+# The ring's frequency follows its current through the gm's mirror nodes, whose
+# time constant grows as their current falls. The lag is taken as
+#     dF/dt = (F_target - F) / tau(F),   tau(F) = tau_ref (LAG_REFERENCE / F) ** exponent
+# on the ring's own present frequency, and fitted to the F edges after each step
+# of a held VINT, with F at the step and F_target free in every window.
+LAG_REFERENCE = 10.0    # MHz, frequency at which tau_ref is given
+LAG_GRID = 2.0          # ns, integration step of the fit
+LAG_MIN_PERIODS = 4     # whole periods after a step for its window to count
+
+
+def lag_tau(f_mhz, tau_ref, exponent, f_floor):
+    return tau_ref * (LAG_REFERENCE / np.maximum(f_mhz, f_floor)) ** exponent
+
+
+def lag_cycles(edges, start, f0, target, tau_ref, exponent, f_floor):
+    """Ring cycles between successive edges (ns) after a step at start, for arrays
+    of starting and target frequencies (MHz) and lag laws that broadcast together."""
+    f0, target, tau_ref, exponent = np.broadcast_arrays(*(np.asarray(x, dtype=float)
+                                                          for x in (f0, target, tau_ref, exponent)))
+    steps = int(np.ceil((edges[-1] - start) / LAG_GRID)) + 1
+    position = (np.asarray(edges) - start) / LAG_GRID
+    index = np.minimum(np.floor(position).astype(int), steps - 1)
+    fraction = position - index
+    wanted = {}
+    for k in np.unique(np.concatenate([index, index + 1])):
+        wanted[int(k)] = None
+    f = f0.copy()
+    cycles = np.zeros(f.shape)
+    if 0 in wanted:
+        wanted[0] = cycles.copy()
+    for k in range(1, steps + 1):
+        previous = f
+        f = target + (f - target) * np.exp(-LAG_GRID / lag_tau(f, tau_ref, exponent, f_floor))
+        cycles = cycles + 0.5 * (previous + f) * 1e-3 * LAG_GRID
+        if k in wanted:
+            wanted[k] = cycles
+    at_edges = np.array([wanted[i] + fr * (wanted[i + 1] - wanted[i]) for i, fr in zip(index, fraction)])
+    return np.diff(at_edges, axis=0)
+
+
+def lag_windows(edges, steps, min_periods=LAG_MIN_PERIODS):
+    """F edges (ns) after each step time up to the next, with F over the last whole
+    period before it. Windows with fewer than min_periods whole periods are left out."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("F edges must be finite and in time order")
+    windows = []
+    for start, end in steps:
+        if not end > start:
+            raise MeasureError(f"a lag window ends before it starts ({start}, {end})")
+        inside = edges[(edges > start) & (edges <= end)]
+        before = edges[edges <= start]
+        if len(inside) < min_periods + 1 or len(before) < 2:
+            continue
+        windows.append((float(start), inside, 1e3 / (before[-1] - before[-2])))
+    return windows
+
+
+def fit_windows(windows, tau_ref, exponent, f_floor, rounds=4, points=11):
+    """Sum over the windows of the squared cycle errors of each window's best
+    starting and target F, for an array of lag laws."""
+    tau_ref, exponent = np.broadcast_arrays(np.asarray(tau_ref, dtype=float), np.asarray(exponent, dtype=float))
+    laws = tau_ref.size
+    total = np.zeros(laws)
+    for start, edges, before in windows:
+        periods = 1e3 / np.diff(edges)
+        centre = np.tile([before, periods[-1]], (laws, 1))
+        span = np.tile([0.5 * before, 0.6 * max(periods.max(), before)], (laws, 1))
+        offsets = np.linspace(-1.0, 1.0, points)
+        a, b = (grid.ravel() for grid in np.meshgrid(offsets, offsets))
+        for _ in range(rounds):
+            f0 = np.maximum(centre[:, :1] + a * span[:, :1], 0.01)
+            target = np.maximum(centre[:, 1:] + b * span[:, 1:], 0.0)
+            cycles = lag_cycles(edges, start, f0, target, tau_ref.reshape(-1, 1), exponent.reshape(-1, 1), f_floor)
+            errors = np.sum((cycles - 1.0) ** 2, axis=0)
+            index = np.argmin(errors, axis=1)
+            rows = np.arange(laws)
+            centre = np.stack([f0[rows, index], target[rows, index]], axis=1)
+            span = span * 2.5 / (points - 1)
+        total += errors[rows, index]
+    return total
+
+
+def ring_lag(edges, steps):
+    """Lag law of the ring from its F edges (ns) after VINT steps, given as
+    (step time, next step time) pairs in ns. Returns tau_ref (ns at LAG_REFERENCE),
+    the exponent, the F span (MHz) it was fitted over and the rms cycle error."""
+    windows = lag_windows(edges, steps)
+    if len(windows) < 2:
+        raise MeasureError(f"the ring lag needs two steps with {LAG_MIN_PERIODS} whole periods each, "
+                           f"{len(windows)} found")
+    periods = np.concatenate([1e3 / np.diff(w[1]) for w in windows] + [[w[2] for w in windows]])
+    f_floor = float(periods.min())
+    taus, exponents = np.meshgrid(np.geomspace(10.0, 5000.0, 19), np.linspace(0.0, 2.0, 9))
+    errors = fit_windows(windows, taus.ravel(), exponents.ravel(), f_floor)
+    best = int(np.argmin(errors))
+    tau0, exponent0 = taus.ravel()[best], exponents.ravel()[best]
+    tau_span, exponent_span = (5000.0 / 10.0) ** (1.0 / 18.0), 0.25
+    for _ in range(3):
+        taus, exponents = np.meshgrid(tau0 * np.geomspace(1.0 / tau_span, tau_span, 5),
+                                      np.maximum(np.linspace(exponent0 - exponent_span, exponent0 + exponent_span, 5), 0.0))
+        errors = fit_windows(windows, taus.ravel(), exponents.ravel(), f_floor)
+        best = int(np.argmin(errors))
+        tau0, exponent0 = taus.ravel()[best], exponents.ravel()[best]
+        tau_span, exponent_span = tau_span ** 0.5, exponent_span / 2.0
+    count = sum(len(w[1]) - 1 for w in windows)
+    return {"tau_ref": float(tau0), "exponent": float(exponent0), "f_floor": f_floor, "f_top": float(periods.max()),
+            "rms_cycles": float(np.sqrt(errors[best] / count)), "windows": len(windows)}

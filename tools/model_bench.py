@@ -44,6 +44,9 @@ SEARCH_LOW_WINDOW = 1.6                          # us (1.25 MHz)
 DIVIDER_STEP = 0.2                               # ns, largest time step of the divider run
 SWEEP_STEP = 2.0                                 # ns, largest time step of the ring alone
 RELEASE_PHASES = 8
+# The first model search only picks the code to sweep, and the ring's lag is measured
+# on that sweep, so the search runs with a lag of one model step.
+NO_LAG = {"tau_ref": 1.0, "exponent": 0.0, "f_floor": 1.0}
 RETRY_OPTIONS = ("", ".option maxord=1", ".option method=trap", ".option reltol=1e-4 maxord=1")
 STOP_MAIN = 60.0                                 # us, past the specification's 40 us lock time
 
@@ -193,12 +196,13 @@ def window_length(offset):
     return WINDOW if offset >= 0 else WINDOW_LOW
 
 
-def tuning(setting, name, start, windows, holds, temp, vdd, divider=False, preset=False, step=SWEEP_STEP):
+def tuning(setting, name, start, windows, holds, temp, vdd, divider=False, preset=False, step=SWEEP_STEP, lag=False):
     """F at each (code, VINT) window after a start window that is not judged, 0 where
     the ring does not run. holds gives the length of each window, the start first.
     With the divider, clkgen is driven by the ring itself and loaded with the bridge,
     and the F edges in each P period and the counter states advanced on each F edge
-    are counted."""
+    are counted. With lag, the ring's lag law is fitted to the F edges after each
+    VINT step and returned in place of VREF's neighbours."""
     # EN rises after the operating point, so the ring starts from its reset state as
     # it does at power-up.
     windows = [start] + list(windows)
@@ -258,6 +262,13 @@ wrdata {{data}} {{columns}}
     vref = float(np.mean(run["v(vref)"][inside]))
     if preset:
         results = [(code, vref, f_mhz) for code, _, f_mhz in results]
+    if lag:
+        steps = [(1e3 * (starts[k] + 0.01), 1e3 * starts[k + 1]) for k in range(1, len(windows))
+                 if windows[k][1] != windows[k - 1][1] and windows[k][0] == windows[k - 1][0]]
+        try:
+            return results, vref, loopmodel.ring_lag(1e3 * edges, steps)
+        except MeasureError as error:
+            return results, vref, f"{name}: {error}"
     if not divider:
         return results, vref
     # F edges in every P period after the start window, each of which must be four
@@ -649,7 +660,7 @@ def tuning_table(code, down, up, at_preset, floor=None):
 
 
 # PARAMETER FILES
-def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, cco_fstart, cco_tau=20.0, divide=()):
+def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, cco_fstart, lag, divide=()):
     running = [f for _, _, f in curve if f > 0]
     if not running:
         raise BenchError("the ring never runs on the tuning curve")
@@ -670,7 +681,9 @@ def write_parameters(path, vdd, bridge_fit, timing, pump_fit, curve, cco_fstop, 
         f"preset_v {pump_fit['preset_v']:.6g}",
         f"preset_tau {pump_fit['preset_tau']:.6g}",
         f"preset_slew {pump_fit['preset_slew']:.6g}",
-        f"cco_tau {cco_tau:.6g}",
+        f"cco_tau {lag['tau_ref']:.6g}",
+        f"cco_tau_exp {lag['exponent']:.6g}",
+        f"cco_tau_floor {lag['f_floor']:.6g}",
         f"cco_fstop {cco_fstop:.6g}",
         f"cco_fstart {cco_fstart:.6g}",
     ]
@@ -725,9 +738,11 @@ def other_temperature(temp):
 
 
 def sweep_at(setting, name, code, offsets, vref, temp, vdd):
+    """Tuning points at offsets from VREF, VREF measured there and the ring's lag
+    law fitted to the steps, or the reason why it could not be fitted."""
     points = [(code, vref + offset) for offset in offsets]
     holds = [SWEEP_SETTLE_HIGH if code >= 48 else SWEEP_SETTLE] + [window_length(offset) for offset in offsets]
-    return tuning(setting, name, points[0], points, holds, temp, vdd)
+    return tuning(setting, name, points[0], points, holds, temp, vdd, lag=True)
 
 
 def conditions(setting, code, vref, temp, vdd):
@@ -735,8 +750,18 @@ def conditions(setting, code, vref, temp, vdd):
     at the code found are simulated there, the pump and detection path are taken
     from this corner. vref is VREF there, for the sweep points."""
     bridge_fit = bridge(setting, temp, vdd)
-    sweep, measured = sweep_at(setting, f"sweep_{temp:g}_{vdd:g}", code, SWEEP_SHORT, vref, temp, vdd)
-    return bridge_fit, sweep, measured, tuning_table(code, sweep, [], [])
+    sweep, measured, lag = sweep_at(setting, f"sweep_{temp:g}_{vdd:g}", code, SWEEP_SHORT, vref, temp, vdd)
+    return bridge_fit, sweep, measured, tuning_table(code, sweep, [], []), lag
+
+
+def lag_at(lag, fallback, notes):
+    """The lag fitted on a short sweep, or the corner's own where too few steps ran."""
+    if isinstance(lag, str):
+        notes.append(f"{lag}; the lag measured at the corner is used there")
+        return fallback
+    notes.append(f"ring lag {lag['tau_ref']:.1f} ns at 10 MHz, exponent {lag['exponent']:.3f}, "
+                 f"over {lag['f_floor']:.2f} to {lag['f_top']:.2f} MHz")
+    return lag
 
 
 def main():
@@ -802,7 +827,8 @@ def main():
     binary = loopmodel.compile_model(folder)
     first = os.path.join(folder, "search.params")
     lowest = min([f for _, _, f in search_curve if f > 0], default=0.0)
-    write_parameters(first, vdd, bridge_fit, timing, pump_fit, search_curve, 0.5 * lowest, 0.5 * lowest, divide=divide)
+    write_parameters(first, vdd, bridge_fit, timing, pump_fit, search_curve, 0.5 * lowest, 0.5 * lowest, NO_LAG,
+                     divide=divide)
     record = loopmodel.run_model(binary, first, os.path.join(folder, "search.rec"), 80.0, vint0=0.0)
     closes = [event for event in record["closes"] if event[1] == 1]
     if not closes:
@@ -814,14 +840,21 @@ def main():
     # finds another code, that code's curve is the swept one scaled to its F at the
     # preset. A second sweep took the bench past its time at typical.
     main_params = os.path.join(folder, "loop.params")
-    sweep, _ = sweep_at(setting, f"sweep_{code}", code, SWEEP_DOWN + SWEEP_UP, vref, temp, vdd)
+    sweep, _, lag = sweep_at(setting, f"sweep_{code}", code, SWEEP_DOWN + SWEEP_UP, vref, temp, vdd)
+    if isinstance(lag, str):
+        raise BenchError(f"no ring lag at code {code}: {lag}")
+    notes.append(f"ring lag at code {code}: {lag['tau_ref']:.1f} ns at 10 MHz times (10 MHz / F) to the power "
+                 f"{lag['exponent']:.3f}, fitted over {lag['f_floor']:.2f} to {lag['f_top']:.2f} MHz in "
+                 f"{lag['windows']} steps, rms {lag['rms_cycles']:.4f} cycles")
+    figures["ring_lag_ns"] = lag["tau_ref"]
+    figures["ring_lag_exp"] = lag["exponent"]
     floor, _ = tuning(setting, f"floor_{code}", (code, 0.0), [(code, 0.0)], [0.4, WINDOW_FLOOR], temp, vdd)
     curve, fstop, fstart = tuning_table(code, sweep[:len(SWEEP_DOWN)], sweep[len(SWEEP_DOWN):], search_curve,
                                         floor=floor[0][2])
     notes.append(f"tuning at code {code}: {[(round(v, 3), round(float(f), 3)) for _, v, f in sweep]} MHz, "
                  f"{floor[0][2]:.3f} MHz at 0 V started by EN, "
                  f"ring stops below {fstop:.3f} MHz and starts above {fstart:.3f} MHz")
-    write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart, divide=divide)
+    write_parameters(main_params, vdd, bridge_fit, timing, pump_fit, curve, fstop, fstart, lag, divide=divide)
     record = loopmodel.run_model(binary, main_params, os.path.join(folder, "main.rec"), STOP_MAIN, vint0=0.0)
     result = loopmodel.lock_figures(record, vint_range=measured_range(main_params))
     if result.get("code", code) != code:
@@ -871,11 +904,12 @@ def main():
 
     # BAND HOLD AT THE OTHER TEMPERATURE END
     other = other_temperature(temp)
-    bridge_other, points, vref_other, sweep_other = conditions(setting, code, vref, other, vdd)
+    bridge_other, points, vref_other, sweep_other, lag_other = conditions(setting, code, vref, other, vdd)
+    lag_other = lag_at(lag_other, lag, notes)
     notes.append(f"code {code} at {other:g} C, VREF {vref_other:.3f} V: {[(round(v, 3), round(float(f), 3)) for _, v, f in points]} MHz, lock near "
                  f"F = {4e3 / lock_drive_period(bridge_other['bridge_tau'], bridge_other['bridge_step']):.3f} MHz")
     hold_params = os.path.join(folder, "hold.params")
-    write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other, divide=divide)
+    write_parameters(hold_params, vdd, bridge_other, timing, pump_fit, *sweep_other, lag_other, divide=divide)
     figures["band_hold_locked"] = locks("band_hold", hold_params, STOP_MAIN, code=code, loop_en_us=4.0)
 
     # SUPPLY STEP FROM 1.08 V TO 1.32 V WHILE LOCKED
@@ -885,11 +919,13 @@ def main():
             supply_params[level] = main_params
             continue
         # VREF is a fixed share of VDD
-        bridge_level, points, vref_level, sweep_level = conditions(setting, code, vref * level / vdd, temp, level)
+        bridge_level, points, vref_level, sweep_level, lag_level = conditions(setting, code, vref * level / vdd,
+                                                                               temp, level)
+        lag_level = lag_at(lag_level, lag, notes)
         notes.append(f"code {code} at {level:g} V, VREF {vref_level:.3f} V: {[(round(v, 3), round(float(f), 3)) for _, v, f in points]} MHz, lock near "
                      f"F = {4e3 / lock_drive_period(bridge_level['bridge_tau'], bridge_level['bridge_step']):.3f} MHz")
         path_level = os.path.join(folder, f"supply_{level:g}.params")
-        write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level, divide=divide)
+        write_parameters(path_level, level, bridge_level, timing, pump_fit, *sweep_level, lag_level, divide=divide)
         supply_params[level] = path_level
     # The step comes 26 us after LOOP_EN, once the loop at 1.08 V has settled.
     figures["supply_step_locked"] = locks("supply_step", supply_params[SUPPLY_LOW], STOP_MAIN,
