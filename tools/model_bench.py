@@ -126,6 +126,21 @@ def simulate(setting, name, title, body, temp, vdd, columns):
         stopped = "timestep too small" in text.lower()
         if not stopped or attempt == len(RETRY_OPTIONS) - 1:
             break
+    # Where no option set finds an operating point, the deck starts from every node
+    # at 0 V with the supplies on from t = 0. Every deck here judges nothing in its
+    # first window, in which EN rises and bias, ring and preset start, so the start
+    # state is forgotten before the first figure is read.
+    if stopped and "initial timepoint" in text:
+        with open(path, "w") as handle:
+            handle.write(re.sub(r"^(tran\s.*)$", r"\1 uic", deck, count=1, flags=re.MULTILINE))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"model: {name} took {after.ru_utime - before.ru_utime:.1f} CPU s from a zero start (uic)",
+              file=sys.stderr)
+        with open(os.path.join(folder, f"{name}.log")) as handle:
+            text = handle.read()
     problems = [line for line in text.splitlines()
                 if re.search(r"^error|\serror:|timestep too small|simulation interrupted|aborted", line, re.IGNORECASE)]
     if result.returncode != 0 or problems:
