@@ -218,3 +218,14 @@ def test_model_reset_delay_moves_the_lock_by_the_pulse_charge(tmp_path):
     assert results["equal"]["period_ns"] == pytest.approx(results["none"]["period_ns"], rel=2e-3)
     assert results["long_up"]["period_ns"] < 0.99 * results["equal"]["period_ns"]
     assert results["long_dn"]["period_ns"] > 1.01 * results["equal"]["period_ns"]
+
+
+# RING LAG
+def test_model_refuses_parameters_without_the_lag_exponent(tmp_path):
+    text = "".join(line for line in open(FIRST_CUT_PARAMS) if not line.startswith("cco_tau_exp"))
+    assert_model_refuses(tmp_path, text)
+
+
+def test_model_refuses_a_lag_that_is_not_positive(tmp_path):
+    text = "".join("cco_tau 0\n" if line.startswith("cco_tau ") else line for line in open(FIRST_CUT_PARAMS))
+    assert_model_refuses(tmp_path, text)
