@@ -94,8 +94,9 @@ def write_spiceinit(folder, pdk_root):
 
 
 # NGSPICE
-def simulate(setting, name, title, body, temp, vdd, columns):
-    """Runs one deck in SIGNOFF_DIR and returns its wrdata columns by name."""
+def simulate(setting, name, title, body, temp, vdd, columns, zero_start=False):
+    """Runs one deck in SIGNOFF_DIR and returns its wrdata columns by name. With
+    zero_start, a deck whose operating point is not found is run from zero."""
     folder = setting["SIGNOFF_DIR"]
     header = os.path.join(folder, f"{name}.header.spice")
     with open(header, "w") as handle:
@@ -126,11 +127,11 @@ def simulate(setting, name, title, body, temp, vdd, columns):
         stopped = "timestep too small" in text.lower()
         if not stopped or attempt == len(RETRY_OPTIONS) - 1:
             break
-    # Where no option set finds an operating point, the deck starts from every node
-    # at 0 V with the supplies on from t = 0. Every deck here judges nothing in its
-    # first window, in which EN rises and bias, ring and preset start, so the start
-    # state is forgotten before the first figure is read.
-    if stopped and "initial timepoint" in text:
+    # Where no option set finds an operating point, a tuning deck starts from every
+    # node at 0 V with the supplies on from t = 0. It judges nothing in its first
+    # window, in which EN rises and bias and ring start, so the start is forgotten
+    # before the first figure is read.
+    if zero_start and stopped and "initial timepoint" in text:
         with open(path, "w") as handle:
             handle.write(re.sub(r"^(tran\s.*)$", r"\1 uic", deck, count=1, flags=re.MULTILINE))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -262,7 +263,7 @@ wrdata {{data}} {{columns}}
     body = body.replace("{vint_lines}", vint_lines)
     columns = ["v(f)", "v(vref)"] + (["v(p)", "v(qr)"] if divider else [])
     body = body.replace("{divider_save}", " v(p) v(qr)" if divider else "").replace("{divider_lines}", DIVIDER if divider else "")
-    run = simulate(setting, name, "tuning curve of gm and cco", body, temp, vdd, columns)
+    run = simulate(setting, name, "tuning curve of gm and cco", body, temp, vdd, columns, zero_start=True)
     time = run["time"] * 1e6
     edges = full_edges(time, run["v(f)"], vdd)
     results = []
