@@ -990,7 +990,7 @@ Loop model
   reason why the swept code's F at VREF lies above the search run's F at
   the preset at neighbouring codes and the main run picks a lower code.
   Windows long enough to settle to 1 % (about 1.5 us) would take the bench
-  past its time. Open.
+  past its time. The lag is now measured (below).
 
 - On the whole design (full Q-side replica, PFD reset delay, the pump's
   follower and cascode, the widened code span and the 23 um bridge
@@ -1004,6 +1004,160 @@ Loop model
   code 4. Seven of the ten mismatch samples at the slow corner at -40 C locked
   in 26.3 to 31.0 us before that run was stopped for the full sign-off
   run; the other three had not finished.
+- The ring's lag behind its current had never been measured. The first
+  cut's case carried a typed-in 45 ns and the bench a fixed 20 ns. It was
+  measured on the first cut's gm and cco at code 32, typical, 27 C,
+  1.2 V, with VINT stepped through 1 kohm to 0.52, 0.60, 0.45, 0.52,
+  0.345, 0.55, 0.17, 0.69 and 0.43 V, 2 us each, and clkgen's two input
+  inverters as the load (``build/design/model3/firstcut_lag/lagload``,
+  schematic, 0.5 ns largest step). The lag is not one pole. After a step
+  down F fell fast at first and then ever more slowly, and after a step
+  up from a low F it rose slowly at first. The F edges fit
+
+  .. math:: \frac{dF}{dt} = \frac{F_{target} - F}{\tau(F)}, \qquad
+            \tau(F) = \tau_{10} \left(\frac{10\ \mathrm{MHz}}{F}\right)^{n}
+
+  with tau_10 = 61 ns and n = 1.0, within 0.004 cycles rms over 2.8 to
+  13.8 MHz. The gm's unit mirror node moved the same way in that run,
+  fast up and slowly down, between 0.07 and 0.21 V, so its diode runs in
+  weak inversion.
+  The same deck with a 2 ns step gave 64 ns and n = 1.25
+  (``lagload2n``). With the whole clkgen and the bridge as the load the
+  deck stopped with "timestep too small" at 3.7 us (2 ns step) and
+  0.76 us (0.5 ns step).
+- In the same run the ring did not stop as soon as VINT fell below its
+  stop level. After the step from 0.52 to 0.345 V its half periods grew
+  from 90 to 250 ns within 0.25 us, and it stopped 0.74 us after the
+  step, after a last whole period at 2.0 MHz (0.67 us and 2.1 MHz after
+  the step to 0.17 V). Held in 10 mV steps of 1.5 us down from 0.43 V, it
+  ran at 4.13 MHz at 0.40 V and 1.56 MHz at 0.36 V and stopped at 0.35 V
+  (``stall``). Stepped up from a stopped ring at 0.17 V, it started again
+  at 0.36 V and at every level above (``restart``). The case's stop and
+  start levels of 4.5 and 7.0 MHz and its points below 0.43 V, which had
+  been extrapolated, were wrong. The case now holds the measured points
+  and stops and starts at 1.5 MHz. The 2 ns runs gave the same points
+  within 2 % and the same stop (``stall2n``, ``restart2n``).
+- The model's ring now follows its static target with that law and stops
+  and starts on the F of its own lagging current, not on the target.
+  Below the lowest F of the fit the lag is held at its value there. The
+  bench fits the law to the F edges after each VINT step of the main
+  sweep (``loopmodel.ring_lag``), and to the short sweeps for band hold
+  and the supply step, which fall back to the corner's law where fewer
+  than two steps ran four whole periods. The first model search, which
+  only picks the code to sweep, runs without a lag.
+- With the measured lag the first cut's case is still not reproduced.
+  Model runs by hand, 20 us, code 32, LOOP_EN at 24 times from 4.0 to
+  4.86 us:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 60
+
+     * - Case parameters
+       - Result
+     * - measured lag (0.5 ns step), points and stop level, divide
+         pattern of the 2 ns step
+       - VINT fell to 0.11 to 0.34 V within 2 us and the ring stopped for
+         good at every LOOP_EN time
+     * - as above with the 2 ns step's lag (64 ns, n = 1.25), 12 times
+       - the same
+     * - exact divide by four, 12 times
+       - locked at VINT 0.48 V at every time
+
+  In the first row the ring never starts again because no UP current is
+  held while it is stopped. At 9 of the 24 times no flip-flop holds and
+  VINT stays at 0.29 or 0.34 V. At the other 15 the DN flip-flop waits
+  for a VO edge that never comes, and VINT runs down to 0 to 0.04 V. The
+  model's record samples VINT only at F edges and pump pulse ends, so the
+  test reads the last VINT before such a stop as its lowest. This
+  matches the deck's other runs, which stopped for good between 0.03 and
+  0.34 V. The documented run restarted, with VINT rising 0.19 V in
+  0.5 us while the ring was stopped, so a flip-flop held the UP current
+  there. The case stays a listed miss.
+- On the present design the lag at the main sweep's code was 330 to
+  600 ns at 10 MHz with n = 0.84 to 1.16, five to ten times the first
+  cut's, and the short sweeps gave 250 to 780 ns. The fit steps tau_10 by
+  about 4 % and n by 1/32 in its last round, so equal figures recur. The
+  loop model locked at every corner and end on these laws (loop_model,
+  ``build/design/model3/<corner>_<temp>``, schematic blocks and the
+  model, C_INT as widened to 41 um):
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 16 14 14 14 14 14 14
+
+     * - Corner
+       - tau_10, n
+       - lock time (40 us)
+       - overshoot (25 %)
+       - VINT at lock (0.4 to 0.7 V)
+       - per-update gain (0.1)
+       - code
+     * - tt, -40 C
+       - 359 ns, 0.97
+       - 27.6 us
+       - 0 %
+       - 0.531 V
+       - 0.073
+       - 21
+     * - tt, 125 C
+       - 603 ns, 1.16
+       - 27.5 us
+       - 0.005 %
+       - 0.451 V
+       - 0.087
+       - 32
+     * - slow, -40 C
+       - 330 ns, 0.84
+       - 30.4 us
+       - 0 %
+       - 0.502 V
+       - 0.045
+       - 39
+     * - slow, 125 C
+       - 603 ns, 1.06
+       - 22.9 us
+       - 0 %
+       - 0.453 V
+       - 0.064
+       - 35
+     * - fast, -40 C
+       - 359 ns, 0.97
+       - 24.1 us
+       - 0 %
+       - 0.563 V
+       - 0.077
+       - 12
+     * - fast, 125 C
+       - 553 ns, 1.06
+       - 31.8 us
+       - 0 %
+       - 0.480 V
+       - 0.093
+       - 3
+
+  The divider, all eight release phases, re-enable, recovery, band hold
+  and the supply step locked at every one. C_INT read 4.58 to 5.59 pF.
+  Each bench took 390 to 582 s of wall time with three simulations at a
+  time on the shared machine (582 s at typical at -40 C).
+- Mismatch sample 5 at the slow corner at -40 C found no operating point
+  in the search deck with any option set ("initial timepoint: trouble
+  with node en"), as before. The tuning decks now start from zero where
+  that happens. Run by hand with that sample's header (seed 5) and the
+  present netlist (``build/design/model3/slow_-40_s5``, 338 s), the
+  search deck ran from zero in 87 CPU s with four F edges in its P period
+  and F at the preset of 9.20, 6.44 and 3.29 MHz at codes 63, 32 and 0,
+  against 9.64, 6.82 and 3.45 MHz on the nominal die. The loop locked in
+  33.0 us, at VINT 0.504 V and code 41, with a per-update gain of 0.040.
+- The tuning points are still the means over the second half of each
+  window, so after a step down the low points read high while the ring
+  still lags (0.42 V read 3.77 MHz at typical at -40 C). The model now
+  adds the lag on top of that curve. The fitted F_target of each window
+  would give the settled point, but was not put in the table. Open.
+- The bench takes a stopped ring's start level as the static F at the
+  VINT where it started, which the lagging F only reaches in the limit
+  (5.90 MHz at typical at -40 C). The recovery case starts from the floor
+  ring and is not affected. Open.
 
 Loop simulation
 ---------------
