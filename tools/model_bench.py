@@ -217,8 +217,8 @@ def tuning(setting, name, start, windows, holds, temp, vdd, divider=False, prese
     the ring does not run. holds gives the length of each window, the start first.
     With the divider, clkgen is driven by the ring itself and loaded with the bridge,
     and the F edges in each P period and the counter states advanced on each F edge
-    are counted. With lag, the ring's lag law is fitted to the F edges after each
-    VINT step and returned in place of VREF's neighbours."""
+    are counted. With lag, the ring's lag law fitted to the F edges after each
+    VINT step, or the reason why it could not be fitted, is returned after VREF."""
     # EN rises after the operating point, so the ring starts from its reset state as
     # it does at power-up.
     windows = [start] + list(windows)
