@@ -1149,6 +1149,12 @@ Loop model
   and F at the preset of 9.20, 6.44 and 3.29 MHz at codes 63, 32 and 0,
   against 9.64, 6.82 and 3.45 MHz on the nominal die. The loop locked in
   33.0 us, at VINT 0.504 V and code 41, with a per-update gain of 0.040.
+  The bench at the slow corner at -40 C with ten samples
+  (``build/design/model3/slow_-40_mc``, 1279 s of wall time at three
+  simulations at a time) took the zero start on sample 5 alone and gave
+  the same figures there. All ten samples and the nominal die locked, in
+  25.7 to 33.0 us, at VINT 0.486 to 0.513 V, with per-update gains of
+  0.040 to 0.066.
 - The tuning points are still the means over the second half of each
   window, so after a step down the low points read high while the ring
   still lags (0.42 V read 3.77 MHz at typical at -40 C). The model now
