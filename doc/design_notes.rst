@@ -1023,8 +1023,8 @@ Loop model
   weak inversion.
   The same deck with a 2 ns step gave 64 ns and n = 1.25
   (``lagload2n``). With the whole clkgen and the bridge as the load the
-  deck stopped with "timestep too small" at 3.7 us (2 ns step) and
-  0.76 us (0.5 ns step).
+  deck stopped with "timestep too small" at 3.7 us (2 ns step, ``lag2n``)
+  and 0.76 us (0.5 ns step, ``lag05n``).
 - In the same run the ring did not stop as soon as VINT fell below its
   stop level. After the step from 0.52 to 0.345 V its half periods grew
   from 90 to 250 ns within 0.25 us, and it stopped 0.74 us after the
@@ -1036,7 +1036,7 @@ Loop model
   start levels of 4.5 and 7.0 MHz and its points below 0.43 V, which had
   been extrapolated, were wrong. The case now holds the measured points
   and stops and starts at 1.5 MHz. The 2 ns runs gave the same points
-  within 2 % and the same stop (``stall2n``, ``restart2n``).
+  within 5 % and the same stop and start (``stall2n``, ``restart2n``).
 - The model's ring now follows its static target with that law and stops
   and starts on the F of its own lagging current, not on the target.
   Below the lowest F of the fit the lag is held at its value there. The
