@@ -1155,6 +1155,9 @@ Loop model
   the same figures there. All ten samples and the nominal die locked, in
   25.7 to 33.0 us, at VINT 0.486 to 0.513 V, with per-update gains of
   0.040 to 0.066.
+  At the slow corner at 125 C (``slow_125_mc``, 1085 s) no sample needed
+  the zero start, and all ten and the nominal die locked in 22.6 to
+  29.6 us, at VINT 0.451 to 0.464 V, with gains of 0.056 to 0.064.
 - The tuning points are still the means over the second half of each
   window, so after a step down the low points read high while the ring
   still lags (0.42 V read 3.77 MHz at typical at -40 C). The model now
