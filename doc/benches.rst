@@ -36,7 +36,9 @@ simulate the cells that signoff supplies through ``$SIGNOFF_HEADER`` and
        re-enable, recovery, band-hold and supply-step cases (nominal corners
        only). The PFD reset delays come from the core's UP and DN pulses
        below lock, and the pump's charge per pulse from pulses of that
-       width. Tuning points are offsets from the measured VREF.
+       width. Tuning points are offsets from the measured VREF. The ring's
+       lag behind its current is fitted to the F edges after each step of
+       the sweeps, as a time constant that grows as F falls.
      - lock_time_us, overshoot_pct, vint_lock_v, update_gain, divider_ok,
        locked, reset_up_ns, reset_dn_ns, pair_charge_fc and the case
        figures
