@@ -108,29 +108,29 @@ xr1a a VSS VSS rhigh w=0.5u l=40u
 xr1b b VSS VSS rhigh w=0.5u l=40u
 
 xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xm9 c2 a t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm10 d2 b t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 c2 a t2 t2 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm10 d2 b t2 t2 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr2a c2 VSS VSS rhigh w=0.5u l=40u
 xr2b d2 VSS VSS rhigh w=0.5u l=40u
 
 xmt4 t4 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xm13 c3 d2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm14 d3 c2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 c3 d2 t4 t4 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm14 d3 c2 t4 t4 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr3a c3 VSS VSS rhigh w=0.5u l=40u
 xr3b d3 VSS VSS rhigh w=0.5u l=40u
 
 * REPLICA COMPARATOR, LATCH AND BUFFER
 xmt3 t3 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u
-xm11 a3 c3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm12 b3 d3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm11 a3 c3 t3 t3 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm12 b3 d3 t3 t3 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xbla a3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xblb b3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm5 c a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm6 d b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm7 c c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 d c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5 c a3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm6 d b3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm7 c c VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8 d c VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkn d e kn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xkne kn PM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xkp d e kp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

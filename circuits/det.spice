@@ -42,32 +42,34 @@ xm2 b yf t1 t1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr1a a VSS VSS rhigh w=0.5u l=40u  ; 120 kohm
 xr1b b VSS VSS rhigh w=0.5u l=40u
 
+* The later pairs and the comparator's mirrors are sized for offset too. At 1u/0.2u and 0.3u/0.5u they
+* gave as much offset as the input pair, because the first stage's gain is only about 3.5 at -40 C.
 xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u  ; 1.5 uA
-xm9 c2 a t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm10 d2 b t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 c2 a t2 t2 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm10 d2 b t2 t2 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr2a c2 VSS VSS rhigh w=0.5u l=40u
 xr2b d2 VSS VSS rhigh w=0.5u l=40u
 
 * The third stage takes its inputs crossed, so the comparator keeps the polarity of two inverting stages.
 xmt4 t4 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u  ; 1.5 uA
-xm13 c3 d2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm14 d3 c2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 c3 d2 t4 t4 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm14 d3 c2 t4 t4 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr3a c3 VSS VSS rhigh w=0.5u l=40u
 xr3b d3 VSS VSS rhigh w=0.5u l=40u
 
 * COMPARATOR
 xmt3 t3 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u  ; 3 uA
-xm11 a3 c3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm12 b3 d3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm11 a3 c3 t3 t3 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm12 b3 d3 t3 t3 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * Standing currents keep the mirrors out of cut-off between crossings.
 xbla a3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 0.12 uA
 xblb b3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm5 c a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm6 d b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm7 c c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 d c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5 c a3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm6 d b3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm7 c c VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8 d c VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LATCH
 * Only the half that drives d towards the state expected in the present PM half period is enabled, and it stays
