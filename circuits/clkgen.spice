@@ -140,9 +140,6 @@ xbuf1p e d VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=
 xbuf2 e qrb VDD VSS clkgen_inv
 xbuf3 qrb QR VDD VSS clkgen_inv
 
-* Stands in for the two PFD flip-flops that load the detector's own vob.
-xlq1 qrb ql1 VDD VSS clkgen_inv
-xlq2 qrb ql2 VDD VSS clkgen_inv
 .ends clkgen
 
 .subckt clkgen_inv A Y VDD VSS

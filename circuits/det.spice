@@ -87,7 +87,11 @@ xbuf2 e vob VDD VSS det_inv
 xbuf3 vob vo VDD VSS det_inv
 
 * INPUT INVERTERS
+* VO passes through its own inverter, as QR does, so both falling-edge flip-flops are clocked one
+* inverter after their edge. Clocked from vob, the UP side fired two inverter delays early on falling
+* edges, and that lead shrank with VDD.
 xiqr QR qrb VDD VSS det_inv
+xivo vo vol VDD VSS det_inv
 xipm PM pmb VDD VSS det_inv
 xien LOOP_EN enb VDD VSS det_inv
 
@@ -98,12 +102,12 @@ xrelf pmb PM enb relf relfb VDD VSS det_flop
 * RISING-EDGE PFD
 * Each flip-flop fires once and holds until the phase reset, so a slow or repeated edge cannot fire it twice.
 xrstr relr PM rstr VDD VSS det_nand2
-xupr vo vob rstr upr uprb VDD VSS det_flop
+xupr vo vol rstr upr uprb VDD VSS det_flop
 xdnr QR qrb rstr dnr dnrb VDD VSS det_flop
 
 * FALLING-EDGE PFD
 xrstf relf pmb rstf VDD VSS det_nand2
-xupf vob vo rstf upf upfb VDD VSS det_flop
+xupf vol vo rstf upf upfb VDD VSS det_flop
 xdnf qrb QR rstf dnf dnfb VDD VSS det_flop
 
 * OUTPUT MERGE
