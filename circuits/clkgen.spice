@@ -65,36 +65,33 @@ xcqdb qdb VSS cap_cmim w=15u l=15u
 
 * REPLICA INPUT RAMPS
 * The bridge crosses at about VDD/(150 ns), too slow to copy with a full-swing RC ramp without adding most of a
-* quarter period to the Q path. Each copied drive therefore charges one bridge arm's worth of rsil into a
-* compensated divider, so the replica input swings about an eighth of VDD around VDD/2 with a slope near
+* quarter period to the Q path. Each copied drive therefore charges five segments of the bridge's rsil into a
+* compensated divider, so the replica input swings about a sixth of VDD around VDD/2 with a slope near
 * VDD/(R CG). The slope and the crossing time then follow the bridge's R and C over supply, corner and temperature.
+* With eight segments into 13.6 um and 33.6 um capacitors, the rsil's own capacitance, which does not follow the
+* cap_cmim corner, was a third of the ramp's, so the replica's slope against the bridge's rose by 6 % from the
+* slow to the fast corner. Five segments into about twice the cap_cmim hold it within 1 %.
 xrqa qd rq1 VSS rsil w=0.5u l=52.1u b=9
 xrqb rq1 rq2 VSS rsil w=0.5u l=52.1u b=9
 xrqc rq2 rq3 VSS rsil w=0.5u l=52.1u b=9
 xrqd rq3 rq4 VSS rsil w=0.5u l=52.1u b=9
-xrqe rq4 rq5 VSS rsil w=0.5u l=52.1u b=9
-xrqf rq5 rq6 VSS rsil w=0.5u l=52.1u b=9
-xrqg rq6 rq7 VSS rsil w=0.5u l=52.1u b=9
-xrqh rq7 rq VSS rsil w=0.5u l=52.1u b=9
+xrqe rq4 rq VSS rsil w=0.5u l=52.1u b=9
 xrqba qdb rqb1 VSS rsil w=0.5u l=52.1u b=9
 xrqbb rqb1 rqb2 VSS rsil w=0.5u l=52.1u b=9
 xrqbc rqb2 rqb3 VSS rsil w=0.5u l=52.1u b=9
 xrqbd rqb3 rqb4 VSS rsil w=0.5u l=52.1u b=9
-xrqbe rqb4 rqb5 VSS rsil w=0.5u l=52.1u b=9
-xrqbf rqb5 rqb6 VSS rsil w=0.5u l=52.1u b=9
-xrqbg rqb6 rqb7 VSS rsil w=0.5u l=52.1u b=9
-xrqbh rqb7 rqb VSS rsil w=0.5u l=52.1u b=9
+xrqbe rqb4 rqb VSS rsil w=0.5u l=52.1u b=9
 
 * The divider is capacitive at the edge and resistive at DC, with R1 CS = R2 CG, so it has no slow settling
 * and holds its mean at VDD/2 from the first edge. Both ratios are of like devices and track.
-xcqs nq rq cap_cmim w=13.6u l=13.6u
-xcqg nq vcm cap_cmim w=33.6u l=33.6u  ; CG, set to match the filtered bridge with 23.7 um bridge capacitors, not yet re-tuned to 23 um
+xcqs nq rq cap_cmim w=23.7u l=23.7u
+xcqg nq vcm cap_cmim w=52.1u l=52.1u  ; CG, sets the replica's slope
 xrq1 rq nq VSS rhigh w=0.5u l=618u  ; R1, about 1.9 Mohm
-xrq2 nq vcm VSS rhigh w=0.5u l=102u  ; R2
-xcqbs nqb rqb cap_cmim w=13.6u l=13.6u
-xcqbg nqb vcm cap_cmim w=33.6u l=33.6u
+xrq2 nq vcm VSS rhigh w=0.5u l=128u  ; R2
+xcqbs nqb rqb cap_cmim w=23.7u l=23.7u
+xcqbg nqb vcm cap_cmim w=52.1u l=52.1u
 xrqb1 rqb nqb VSS rhigh w=0.5u l=618u
-xrqb2 nqb vcm VSS rhigh w=0.5u l=102u
+xrqb2 nqb vcm VSS rhigh w=0.5u l=128u
 xccm vcm VSS cap_cmim w=10u l=10u  ; vcm is the midpoint of the two dividers
 
 * REPLICA PREAMPLIFIER
