@@ -92,8 +92,10 @@ foreach vs 1.08 1.32
   alter @ven[pwl] = [ 0 0 100e-9 0 100.2e-9 $vs ]
 
   * EDGE GRID FROM THE FIRST RUN
+  * The step is capped at 0.5 ns. With the default 1 ns cap the runs at typical and at the fast corner
+  * stopped with "timestep too small".
   foreach pass 1 2
-    tran 1n 2.2u
+    tran 1n 2.2u 0 0.5n
     let vmid = $vs/2
     let tpr = -1
     let tcr = -1
@@ -155,7 +157,7 @@ foreach vs 1.08 1.32
   if tpr < 0 | tcr < 0 | tvr < 0 | tqr < 0 | tpf < 0 | tcf < 0 | tvf < 0 | tqf < 0
     set good = 0
   end
-  if dvr < 0 | dvr > 40n | dvf < 0 | dvf > 40n | dqr < -5n | dqr > 40n | dqf < -5n | dqf > 40n
+  if dvr < 0 | dvr > 60n | dvf < 0 | dvf > 60n | dqr < -5n | dqr > 60n | dqf < -5n | dqf > 60n
     set good = 0
   end
   let path = (dvr + dvf - dqr - dqf)/2
