@@ -179,9 +179,115 @@ detpath's circuit, one supply per run, from the schematic):
 - On the merged design (input filter, full Q-side replica, PFD reset
   delay) ``offset`` over the 30 samples at the slow corner gave a mean of
   +1.09 mV and a sigma of 5.14 mV, so -14.31 and +16.50 mV at 3 sigma
-  against 15 mV (``.ci/run``). Before the merge it gave -14.49 and
-  +13.84 mV. The input filter carries no DC current into the input pair,
-  so the shift is not yet explained. Open.
+  against 15 mV (``.ci/run``, and again in ``build/design/det3/off_base``).
+  Before the merge it gave -14.49 and +13.84 mV. The filter and the
+  replica add devices ahead of the preamplifier in the netlist, so each
+  seed gives every later device another draw. We take the shift to be
+  that new draw rather than a new mechanism, but did not prove it.
+- We traced the offset with the kit's mismatch models by leaving the
+  mismatch on one group of detector devices at a time (``mm_ok=0`` on the
+  others, in scratch copies of the detector, 30 samples at the slow corner
+  at -40 C, runs ``build/design/det3/off_*``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Devices with mismatch
+       - Sigma (mV)
+     * - input pair, 4u/0.5u
+       - 2.14 (29 samples, one found no operating point)
+     * - second-stage pair, 1u/0.2u
+       - 2.00 (29 samples)
+     * - rhigh loads of the three stages
+       - 0.66
+     * - third stage, comparator, bias, latch and buffer
+       - 2.18
+     * - input filter
+       - 0.01
+
+  The kit gives 2.2 mV um for the PMOS threshold, not 4, so the input
+  pair alone is near the 2.2 mV expected, and a second-stage pair of a
+  tenth of its area gives as much because the first stage's gain is only
+  about 3.5 cold. From their area we expect the comparator's 0.3u/0.5u
+  NMOS mirrors to be most of the last group, but they were not run
+  alone. With the other devices off, the kept ones take the same
+  numbers from each seed (the input-pair and second-stage offsets are
+  nearly equal and opposite sample by sample), so the squares of these
+  rows need not add to the whole.
+- The second and third stage pairs and the comparator pair are now
+  2u/0.5u, the comparator's NMOS mirrors 0.6u/1u and its PMOS mirror
+  2u/1u, in the detector and device for device in the replica. ``offset``
+  at the slow corner gives a mean of +0.45 mV and a sigma of 3.47 mV, so
+  -9.94 and +10.85 mV at 3 sigma, and 0.072 mV of hysteresis
+  (``build/design/det3/off_b``, the committed design). The larger gates
+  load the 120 kohm stage outputs. Crossing to VO, filter included, is
+  29.7 ns at typical at 1.08 V (``dp_a_tt``), of which the filter is
+  about 21 ns.
+
+- ``detpath`` stopped at typical and at the fast corner with "timestep too
+  small". Its transients now cap the step at 0.5 ns, as ``det_polarity``
+  does, and every run below went to its end. The fast corner then printed
+  "path delay measure failed", because crossing to VO took 42.3 ns there,
+  beyond the bench's 40 ns pairing window. The window is now 60 ns, half
+  an F period at 8.2 MHz.
+- detection_delay_change, recorded attempts (``detpath``, schematic, in
+  ps, signed as the path's change from 1.08 V to 1.32 V; runs
+  ``build/design/det3/dp_*``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Design
+       - tt
+       - slow
+       - fast
+     * - new preamplifier sizes, replica ramp unchanged (``dp_a``)
+       - -7.5
+       - +42.5
+       - -31.5
+     * - and the PFD clocking below and the five-segment ramp below
+         (``dp_b``, committed)
+       - -16.5
+       - +11.5
+       - -36
+
+  The fast-corner figure of ``dp_a`` is computed from the delays that
+  the run printed, since the bench printed no figure there. The row stays
+  missed at the fast corner.
+- Scratch runs of the bridge, the filter and the replica ramps alone,
+  from ideal square drives at 8.2 MHz (``build/design/det3/slope``), gave
+  the replica's slope at its crossing over the filtered bridge's as
+  1.011, 1.042 and 1.069 at the slow corner, typical and the fast corner
+  with the eight-segment ramp. The rsil's own capacitance, about
+  0.25 pF an arm, does not follow the cap_cmim corner, and it was about a
+  third of the ramp's capacitance but a small part of the bridge's. Five
+  segments into 23.7 um and 52.1 um capacitors (R2 128 um, to keep
+  R1 CS = R2 CG) give 1.044, 1.040 and 1.037. The ramp now reaches its
+  crossing 13.4, 21.3 and 33.8 ns after the ideal Q edge, against the
+  filter's 13.3, 20.2 and 31.2 ns from the X-Y crossing, where the eight-segment ramp gave 12.7, 19.4 and
+  29.9 ns. That difference enters the lock point and was not traced
+  over temperature.
+- What is left at the fast corner comes from the input pair's gate
+  capacitance on the filter. The same scratch drives into the whole
+  detector (``build/design/det3/filt``) give a filter delay, X-Y
+  crossing to xf-yf crossing, that falls from 1.08 V to 1.32 V by 15 ps at
+  the slow corner, 39 ps at typical and 65 ps at the fast corner. The
+  replica's input sits on several picofarads and has no such term. Taking
+  it out of the three ``dp_b`` figures leaves about +27, +23 and +29 ps,
+  nearly one offset, which the replica's slope could then remove. A filter of
+  fewer segments into a larger capacitor would cut the term, but it loads
+  the bridge more and moves every lock point, so it was not tried here.
+- A lock-point trial at typical (below, Lock point) showed UP pulses
+  151 ps longer per drive period than the VO and QR edges explain at
+  1.08 V, and 97 ps at 1.32 V (pulse integrals over VDD). In the netlist
+  the falling-edge UP flip-flop was clocked from vob, one inverter before
+  VO, while the DN flip-flop is clocked from the detector's own inverter
+  of QR, one inverter after it. VO now has its own inverter for both
+  UP flip-flops, and the replica's two stand-in inverters on its
+  second-last stage were removed, since vob now drives only the last
+  buffer stage.
+- ``det_polarity`` at the slow corner meets both rows on the committed
+  design (``build/design/det3/pol_b_slow``).
 
 Charge pump
 -----------
@@ -369,6 +475,40 @@ Lock point
   "timestep too small" at 1.70 us. The other eighteen found their lock
   points. A retry of a failed trial with other solver options, as the
   model bench does, is the next step.
+
+- To find the terms of lock_point_supply we ran single lock-point trials
+  by hand, each the bench's own trial deck (``reltol=1e-4 chgtol=1e-16``)
+  at one supply and one F, three at a time (scratch driver, runs
+  ``build/design/det3/trA``, ``trB`` and ``diag``, typical, 27 C, from
+  the schematic). With the new preamplifier sizes and the old ramp, the
+  held pump current at 7.85 MHz was +0.134 nA at 1.08 V and -0.103 nA at
+  1.32 V, with -22.4 nA/MHz at 1.32 V, so the lock fell by about 0.13 %,
+  near 1.8 C/V.
+- A trial of that design with a 0.5 ns step and a 10 ps grid around the
+  VO and QR edges (``diag``) read +0.150 and -0.090 nA. VO lagged QR by
+  26 ps on rising edges and led it by 49 ps on falling edges at 1.08 V,
+  and by 9 and 24 ps at 1.32 V, so the detection path moved the mean
+  edge by only 4 ps. The UP and DN integrals over VDD were 1.888 and
+  1.714 ns per drive period at 1.08 V and 1.385 and 1.274 ns at 1.32 V. At 0.58 uA
+  over the 510 ns drive period these widths give +0.198 and +0.127 nA,
+  so the widths explain -0.07 nA of the -0.24 nA change and the pump's
+  charge per pulse the other -0.17 nA. Two DN pulses a period with the
+  0.04 fC rise of the DN side's excess charge (Charge pump) give
+  0.16 nA. The width term led to the PFD clocking change (Detector).
+- On the committed design the trials at 8.03 MHz read +0.276 nA at
+  1.08 V and +0.097 nA at 1.32 V, with -22.2 nA/MHz at 1.08 V, which puts
+  the lock points near 8.042 and 8.034 MHz, about 1.3 C/V. What is left
+  is the pump's charge per pulse, which this block does not set. The
+  detector could cancel it only with a skew between its UP and DN paths
+  that is chosen to follow the pump, and we did not add one.
+- ``lockpoint_supply`` on the committed design reads 1.26 C/V against
+  1.0 C/V (8.0419 MHz at 1.08 V, 8.0344 MHz at 1.32 V, typical, 27 C,
+  ``build/design/det3/lps_b_tt``), against 1.47 C/V before. Missed.
+- Lock points of the committed design at typical
+  (``build/design/det3/lp_b_tt_m40`` and ``lp_b_tt_125``): 10.135 MHz at
+  -40 C and 6.146 MHz at 125 C, against 9.900 and 6.000 MHz before, so
+  both ends rose by 2.4 % (1.0237 and 1.0243). f RC moves from 0.091312
+  to 0.091223 over the range, -0.10 %.
 
 Transconductor and CCO
 ----------------------
