@@ -286,8 +286,14 @@ detpath's circuit, one supply per run, from the schematic):
   UP flip-flops, and the replica's two stand-in inverters on its
   second-last stage were removed, since vob now drives only the last
   buffer stage.
-- ``det_polarity`` at the slow corner meets both rows on the committed
-  design (``build/design/det3/pol_b_slow``).
+- ``det_polarity`` meets both rows on the committed design at every
+  corner (``build/design/det3/pol_b_slow``, ``pol_b_tt``, ``pol_b_fast``).
+- ``detpath`` drives at 8.2 MHz at every corner, while the lock points
+  are near 12.8 MHz at the slow corner cold and 5.0 MHz at the fast
+  corner hot. At those two corners its X-Y crossing therefore falls
+  about 30 ns before and 40 ns after Q, away from where the loop holds
+  it, and the slopes it compares are not those at lock. We left the
+  bench's clock as it is.
 
 Charge pump
 -----------
@@ -508,7 +514,18 @@ Lock point
   (``build/design/det3/lp_b_tt_m40`` and ``lp_b_tt_125``): 10.135 MHz at
   -40 C and 6.146 MHz at 125 C, against 9.900 and 6.000 MHz before, so
   both ends rose by 2.4 % (1.0237 and 1.0243). f RC moves from 0.091312
-  to 0.091223 over the range, -0.10 %.
+  to 0.091223 over the range, -0.10 %. At the slow corner the lock points
+  are 12.84 MHz at -40 C (12.663 MHz before, 1.0140) and 7.7595 MHz at
+  125 C, with f RC moving by -0.44 % (0.089623 to 0.089228). At the fast
+  corner they are 8.2219 MHz at -40 C (7.9705 MHz before, 1.0315) and
+  4.997 MHz at 125 C (4.8396 MHz before, 1.0325), with f RC moving by
+  +0.13 % (0.092821 to 0.092938). Runs ``lp_b_slow_m40``,
+  ``lp_b_slow_125``, ``lp_b_fast_m40`` and ``lp_b_fast_125``. The rise
+  over the old lock points differs by corner (1.4 % cold at the slow
+  corner, 3.2 % at the fast corner), which follows the ramp's crossing
+  now lying 0.1 to 2.6 ns behind the filter's (Detector), and within each
+  corner it changes by 0.1 % or less over temperature where both ends
+  were run.
 
 Transconductor and CCO
 ----------------------
