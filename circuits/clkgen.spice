@@ -65,36 +65,33 @@ xcqdb qdb VSS cap_cmim w=15u l=15u
 
 * REPLICA INPUT RAMPS
 * The bridge crosses at about VDD/(150 ns), too slow to copy with a full-swing RC ramp without adding most of a
-* quarter period to the Q path. Each copied drive therefore charges one bridge arm's worth of rsil into a
-* compensated divider, so the replica input swings about an eighth of VDD around VDD/2 with a slope near
+* quarter period to the Q path. Each copied drive therefore charges five segments of the bridge's rsil into a
+* compensated divider, so the replica input swings about a sixth of VDD around VDD/2 with a slope near
 * VDD/(R CG). The slope and the crossing time then follow the bridge's R and C over supply, corner and temperature.
+* With eight segments into 13.6 um and 33.6 um capacitors, the rsil's own capacitance, which does not follow the
+* cap_cmim corner, was a third of the ramp's, so the replica's slope against the bridge's rose by 6 % from the
+* slow to the fast corner. Five segments into about twice the cap_cmim hold it within 1 %.
 xrqa qd rq1 VSS rsil w=0.5u l=52.1u b=9
 xrqb rq1 rq2 VSS rsil w=0.5u l=52.1u b=9
 xrqc rq2 rq3 VSS rsil w=0.5u l=52.1u b=9
 xrqd rq3 rq4 VSS rsil w=0.5u l=52.1u b=9
-xrqe rq4 rq5 VSS rsil w=0.5u l=52.1u b=9
-xrqf rq5 rq6 VSS rsil w=0.5u l=52.1u b=9
-xrqg rq6 rq7 VSS rsil w=0.5u l=52.1u b=9
-xrqh rq7 rq VSS rsil w=0.5u l=52.1u b=9
+xrqe rq4 rq VSS rsil w=0.5u l=52.1u b=9
 xrqba qdb rqb1 VSS rsil w=0.5u l=52.1u b=9
 xrqbb rqb1 rqb2 VSS rsil w=0.5u l=52.1u b=9
 xrqbc rqb2 rqb3 VSS rsil w=0.5u l=52.1u b=9
 xrqbd rqb3 rqb4 VSS rsil w=0.5u l=52.1u b=9
-xrqbe rqb4 rqb5 VSS rsil w=0.5u l=52.1u b=9
-xrqbf rqb5 rqb6 VSS rsil w=0.5u l=52.1u b=9
-xrqbg rqb6 rqb7 VSS rsil w=0.5u l=52.1u b=9
-xrqbh rqb7 rqb VSS rsil w=0.5u l=52.1u b=9
+xrqbe rqb4 rqb VSS rsil w=0.5u l=52.1u b=9
 
 * The divider is capacitive at the edge and resistive at DC, with R1 CS = R2 CG, so it has no slow settling
 * and holds its mean at VDD/2 from the first edge. Both ratios are of like devices and track.
-xcqs nq rq cap_cmim w=13.6u l=13.6u
-xcqg nq vcm cap_cmim w=33.6u l=33.6u  ; CG, set to match the filtered bridge with 23.7 um bridge capacitors, not yet re-tuned to 23 um
+xcqs nq rq cap_cmim w=23.7u l=23.7u
+xcqg nq vcm cap_cmim w=52.1u l=52.1u  ; CG, sets the replica's slope
 xrq1 rq nq VSS rhigh w=0.5u l=618u  ; R1, about 1.9 Mohm
-xrq2 nq vcm VSS rhigh w=0.5u l=102u  ; R2
-xcqbs nqb rqb cap_cmim w=13.6u l=13.6u
-xcqbg nqb vcm cap_cmim w=33.6u l=33.6u
+xrq2 nq vcm VSS rhigh w=0.5u l=128u  ; R2
+xcqbs nqb rqb cap_cmim w=23.7u l=23.7u
+xcqbg nqb vcm cap_cmim w=52.1u l=52.1u
 xrqb1 rqb nqb VSS rhigh w=0.5u l=618u
-xrqb2 nqb vcm VSS rhigh w=0.5u l=102u
+xrqb2 nqb vcm VSS rhigh w=0.5u l=128u
 xccm vcm VSS cap_cmim w=10u l=10u  ; vcm is the midpoint of the two dividers
 
 * REPLICA PREAMPLIFIER
@@ -108,29 +105,29 @@ xr1a a VSS VSS rhigh w=0.5u l=40u
 xr1b b VSS VSS rhigh w=0.5u l=40u
 
 xmt2 t2 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xm9 c2 a t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm10 d2 b t2 t2 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 c2 a t2 t2 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm10 d2 b t2 t2 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr2a c2 VSS VSS rhigh w=0.5u l=40u
 xr2b d2 VSS VSS rhigh w=0.5u l=40u
 
 xmt4 t4 vbp VDD VDD sg13_lv_pmos w=36u l=6u ng=4 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xm13 c3 d2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm14 d3 c2 t4 t4 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 c3 d2 t4 t4 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm14 d3 c2 t4 t4 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr3a c3 VSS VSS rhigh w=0.5u l=40u
 xr3b d3 VSS VSS rhigh w=0.5u l=40u
 
 * REPLICA COMPARATOR, LATCH AND BUFFER
 xmt3 t3 vbp VDD VDD sg13_lv_pmos w=72u l=6u ng=8 as=24.5p ad=24.5p ps=144.7u pd=144.7u
-xm11 a3 c3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm12 b3 d3 t3 t3 sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm11 a3 c3 t3 t3 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm12 b3 d3 t3 t3 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm3 a3 a3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm4 b3 b3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xbla a3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xblb b3 vbp VDD VDD sg13_lv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm5 c a3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm6 d b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm7 c c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 d c VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5 c a3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm6 d b3 VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm7 c c VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8 d c VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkn d e kn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xkne kn PM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xkp d e kp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -140,9 +137,6 @@ xbuf1p e d VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=
 xbuf2 e qrb VDD VSS clkgen_inv
 xbuf3 qrb QR VDD VSS clkgen_inv
 
-* Stands in for the two PFD flip-flops that load the detector's own vob.
-xlq1 qrb ql1 VDD VSS clkgen_inv
-xlq2 qrb ql2 VDD VSS clkgen_inv
 .ends clkgen
 
 .subckt clkgen_inv A Y VDD VSS
