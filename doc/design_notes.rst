@@ -347,6 +347,70 @@ Charge pump
 - After that change the ``cp`` bench stopped at the slow corner at -40 C
   with "timestep too small" as PM rose at 0.5 us. Its transient now caps
   the step at 2 ns.
+- With the detector's PFD mended, the pump's charge per pulse became the
+  main term of ``lockpoint_supply`` (1.26 C/V, Detector). Both switches
+  that face VINT have little overdrive, since VINT sits mid-rail, so each
+  turns on close to the end of its gate edge, and where that point falls
+  moves with VDD. Attempts on ``cp_charge`` (tt, slow, fast, in ps,
+  schematic, runs ``build/design/cp3/NAME_CORNER``):
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 52 16 16 16
+
+     * - Change from the design above
+       - tt
+       - slow
+       - fast
+     * - none (``base``)
+       - 28.8
+       - 99.6
+       - 15.0
+     * - DN switches 0.15 um wide (``A``)
+       - 16.1
+       - 67.5
+       - 7.6
+     * - and UP switches 0.3 um (``B``)
+       - 26.9
+       - 69.3
+       - 15.1
+     * - A, DN inverter doubled (``F``)
+       - 14.6
+       - 87.8
+       - 1.6
+     * - A, DN inverter at minimum size (``G``)
+       - 5.2
+       - 41.3
+       - 0.0
+     * - G, UP inverter doubled (``H``)
+       - 11.5
+       - 45.7
+       - 3.0
+     * - G, UP inverter at minimum size (``I``)
+       - 3.0
+       - 24.6
+       - 1.9
+     * - I, DN inverter 0.2 um long (``J``)
+       - 13.9
+       - 62.6
+       - 0.9
+     * - I, DN switches 0.2 um wide (``K``)
+       - 4.5
+       - 23.1
+       - 0.6
+     * - K, UP inverter 0.2 um long (``M``)
+       - 5.4
+       - 34.9
+       - 21.5
+     * - K with its junction areas scaled to the new widths (``K2``, taken)
+       - 6.6
+       - 50.3
+       - 5.2
+
+  The slow corner moved from 23 to 50 ps when only the drain and source
+  areas of K's narrowed devices were corrected, so that corner rests on a
+  few femtofarads and will move again with the layout. K2 meets the row
+  at typical and at the fast corner and leaves the slow corner open.
 
 Lock point
 ----------
