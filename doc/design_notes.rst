@@ -19,7 +19,7 @@ Polyphase filter
   filter and 23 um (``lockpoint_supply`` at 1.08 V). The replica's ramp slope had been set
   against the 23.7 um bridge, and with the faster bridge edge
   ``detpath`` at the slow corner read 72 ps against 21.5 ps before. The
-  replica was not re-tuned to the new bridge.
+  replica's ramp was then rebuilt against the 23 um bridge (Detector).
 
 Detector
 --------
