@@ -250,7 +250,19 @@ Design runs on the restoring ngspice build
 These runs used the build of ngspice-45 that restores the last accepted
 solution after a rejected step. They are design runs, never sign-off.
 
-- The loop bench at typical, 27 C, on the present design:
+- The loop bench at typical, 27 C, on the present design, with the same
+  command as the run below and a scratch configuration in
+  ``build/design/restore2``: it ran
+  to its end at 20.8 us in about 30 minutes of wall time. The loop locked
+  16.48 us after EN with FOUT at 8.048 MHz, a period spread of 0.068 %
+  and VINT at 0.501 V, and the supply drew 75.2 uA against 70 uA. The
+  lock point at typical from ``lockpoint_supply`` is 8.0436 MHz at 1.08 V
+  and 8.0418 MHz at 1.32 V, so the closed loop and the lock point agree
+  within 0.06 %. VINT moved only 2 mV from its preset to the lock, too
+  little for the bench to judge an overshoot. The restoring build also
+  printed one "Too many iterations without convergence" when LOOP_EN
+  rose and carried on.
+- The loop bench at typical, 27 C, on an earlier design:
   ``PATH=$PWD/../shared/tools/ngspice-restore/bin:$PATH signoff sim
   build/design/restore/vigmet-restore.toml loop --corner tt --samples 0
   --at temp=27`` with a scratch configuration that includes
