@@ -1435,3 +1435,11 @@ Loop simulation
 - The bench's 2 uA bias source, with 20 Mohm in parallel, drove IBIAS to
   4.8 V while EN was low, because power-down opened the reference diode's path.
   gm now sinks the host current at power-down.
+- On the restoring build (a design run, not sign-off) the present design's
+  loop deck at typical, 27 C, locked 16.48 us after EN at 8.048 MHz, within
+  0.06 % of the lock point, but drew 75.2 uA against the 70 uA allowed. The
+  earlier design drew 48 to 63 uA in the same deck. Since then the Q-side
+  replica copies all three preamplifier stages and the comparator, its
+  ramps charge rsil and cap_cmim from the driver copies, and the detector's
+  later pairs are larger. The extra current has not been traced block by
+  block, and the supply_current row stays open.
