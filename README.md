@@ -26,7 +26,7 @@ This is the second cut. Every block is on transistors and the lock of the loop i
 |---|---|---|
 | ppf | `circuits/ppf.spice` | two 57 kohm rsil arms, two 0.80 pF cap_cmim bridge capacitors, 2C cap_cmim loads |
 | det | `circuits/det.spice` | rsil and cap_cmim input filter on X and Y, three-stage resistor-loaded PMOS preamplifier, comparator, latch armed by PM, rising- and falling-edge PFDs with PM windows, merge with a reset delay |
-| cp | `circuits/cp.spice` | cascoded 0.58 uA UP source and DN sink steered between VINT and an idle node held at VINT by a 2 uA follower, 4.8 pF C_INT, preset through the follower |
+| cp | `circuits/cp.spice` | cascoded 0.58 uA UP source and DN sink steered between VINT and an idle node held at VINT by a 2 uA follower, 5.0 pF C_INT, preset through the follower |
 | gm | `circuits/gm.spice` | bias reference from IBIAS, VREF (720/1728 of VDD from an rppd divider), degenerated pair between VINT and VREF, floor current, 16 + 6-bit multiplying mirror |
 | cco | `circuits/cco.spice` | 9-stage pseudo-differential ring on a current-fed rail, start hold until the rail is up, mirrored comparator restorer |
 | clkgen | `circuits/clkgen.spice` | Johnson divide-by-4, bridge drivers, Q through a copy of the bridge drivers into rsil ramps, and a Q-side replica of the whole preamplifier, comparator, latch and buffer |
@@ -77,7 +77,7 @@ Figures at -40 C and 125 C are given as a pair.
 | Band step | 3 % | 1.43 / 1.22 % | 1.40 / 1.21 % | 1.52 / 1.11 % | schematic | met |
 | Start-up from a supply ramp, and the ring on the floor current alone | started | 1 / 1 | 1 / 1 | 1 / 1 | schematic | met |
 
-The supply drew 48 to 63 uA at typical during the search and after LOOP_EN in a design run of the loop deck on the restoring ngspice build (not sign-off), against 70 uA. That run predates the full Q-side replica, which adds several microamps that have not been measured yet.
+On the restoring ngspice build (a design run, never sign-off) the loop deck at typical, 27 C, locked 16.48 us after EN at FOUT 8.048 MHz, within 0.06 % of the lock point, and the supply drew 75.2 uA against 70 uA. That current is open (`supply_current`) and not yet traced block by block.
 
 ## Commands
 
