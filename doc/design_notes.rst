@@ -563,6 +563,12 @@ Lock point
   is not used, and the search now refuses a run whose largest trial
   current is under 0.05 nA, a twentieth of what a trial 0.5 % off the
   lock gives.
+- On the design with the rebuilt replica and the pump's new switch
+  drivers, the mismatch runs at the slow corner (``build/design/int5``,
+  stopped for the sign-off run after 18 of the 20 samples) all found
+  stable lock points, 12.77 to 12.98 MHz at -40 C and 7.72 to 7.85 MHz at
+  125 C. Three trials at 125 C went through on the trapezoidal retry, and
+  no operating point failed.
 
 - To find the terms of lock_point_supply we ran single lock-point trials
   by hand, each the bench's own trial deck (``reltol=1e-4 chgtol=1e-16``)
