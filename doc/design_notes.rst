@@ -1319,6 +1319,20 @@ Loop model
   0.34 V. The documented run restarted, with VINT rising 0.19 V in
   0.5 us while the ring was stopped, so a flip-flop held the UP current
   there. The case stays a listed miss.
+- Why the DN flip-flop waited: the model set VO only at a scheduled
+  crossing. With the 2 ns divide pattern P sometimes toggles again before
+  the bridge crosses, the crossing is dropped, and the next edge's jump
+  can carry D across the threshold with no VO edge in the model, where
+  the comparator would give one. A scratch copy of the model in which VO
+  also follows D's side of the threshold after each jump (not committed,
+  because the present design's loop_model rows were not rerun on it)
+  gave no DN hold at any of 23 LOOP_EN times from 4.0 to 4.88 us. VINT
+  then rose once to 0.64 to 0.68 V at 19 of them, the ring stalled at
+  VINT 0.283 V with nothing held, and it stayed stopped. So that copy is
+  closer to the documented run but does not restart the ring or reach
+  0.89 V, and the case stays listed. In normal running the jump never
+  carries D across the threshold, so the change should leave the present
+  design's figures alone, which the next loop_model run must show.
 - On the present design the lag at the main sweep's code was 330 to
   600 ns at 10 MHz with n = 0.84 to 1.16, five to ten times the first
   cut's, and the short sweeps gave 250 to 780 ns. The fit steps tau_10 by
