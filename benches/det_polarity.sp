@@ -152,7 +152,8 @@ foreach case 1 2
     alter @vpb[pulse] = [ $&const.supply $&const.supply 0 $&const.tedge $&const.tedge $high $period ]
     alter @vq[pulse] = [ 0 $&const.supply $quarter $&const.tedge $&const.tedge $high $period ]
   end
-  tran 4n $tstop 0 0.5n
+  * 0.4 ns here: at the fast corner this run stopped with "timestep too small" at 0.5 ns.
+  tran 4n $tstop 0 0.4n
   let vmid = const.supply/2
   let tpr = -1
   let tpf = -1

@@ -295,6 +295,15 @@ detpath's circuit, one supply per run, from the schematic):
   it, and the slopes it compares are not those at lock. We left the
   bench's clock as it is.
 
+- In the sign-off run after the pump's switch drivers were resized,
+  ``det_polarity`` at the fast corner stopped with "timestep too small"
+  at 2.31 us (node vbn) in its first missed-edge transient, which voids
+  both of its rows there. Rerun by hand on that run's netlist, the same
+  transient ran through with a 0.4 ns or a 0.25 ns step cap and met both
+  rows. The missed-edge transients now cap the step at 0.4 ns, and
+  ``det_polarity`` met both rows at typical, the slow corner and the fast
+  corner (``build/design/int6/pol_*``).
+
 Charge pump
 -----------
 

@@ -47,29 +47,29 @@ This is the second cut. Every block is on transistors and the lock of the loop i
 
 ## Results
 
-Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
+Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of the last `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). That run ended SIGNOFF FAIL only because ngspice stopped the missed-edge transient of `det_polarity` at the fast corner. That transient now caps its step at 0.4 ns, and `det_polarity` rerun at each corner with `signoff sim` met both of its rows. The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
 
 Figures at -40 C and 125 C are given as a pair.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| Lock point found, stable polarity (`lock_point`) | a zero of the held pump current | 9.900 / 6.000 MHz | 12.663 / 7.649 MHz | 7.970 / 4.840 MHz | lock point | met |
-| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | 9 of 10 / 9 of 10 (12.48 to 12.77 / 7.59 to 7.72 MHz) | | lock point | open ('tool:'): ngspice voided sample 2 at -40 C and sample 7 at 125 C |
-| Supply sensitivity from the lock points at 27 C (`lock_point_supply`) | 1.0 C/V | 1.47 C/V | | | lock point | open |
-| Lock time from EN, search included (`model_lock_time`) | 40 us | 29.3 / 34.0 us | 30.4 / 27.6 us | 23.2 / 37.0 us | model | met |
-| VINT overshoot (`model_overshoot`) | 25 % | 0 / 0 % | 0 / 0.003 % | 0 / 0 % | model | met |
-| VINT at lock (`model_vint_window`) | 0.4 to 0.7 V | 0.533 / 0.468 V | 0.501 / 0.458 V | 0.560 / 0.475 V | model | met |
-| Per-update gain (`model_update_gain`) | 0.1 | 0.063 / 0.082 | 0.049 / 0.061 | 0.083 / 0.1005 | model | open at the fast corner hot |
+| Lock point found, stable polarity (`lock_point`) | a zero of the held pump current | 10.142 / 6.148 MHz | 12.837 / 7.761 MHz | 8.230 / 5.000 MHz | lock point | met |
+| Lock point over 10 mismatch samples (`lock_point_mismatch`) | every sample | | 10 of 10 / 10 of 10 (12.74 to 12.98 / 7.72 to 7.85 MHz) | | lock point | met |
+| Supply sensitivity from the lock points at 27 C (`lock_point_supply`) | 1.0 C/V | 0.30 C/V | | | lock point | met |
+| Lock time from EN, search included (`model_lock_time`) | 40 us | 28.3 / 28.7 us | 31.1 / 25.2 us | 25.8 / 33.5 us | model | met |
+| VINT overshoot (`model_overshoot`) | 25 % | 0.001 / 0 % | 0 / 0 % | 0 / 0 % | model | met |
+| VINT at lock (`model_vint_window`) | 0.4 to 0.7 V | 0.533 / 0.455 V | 0.505 / 0.456 V | 0.567 / 0.485 V | model | met |
+| Per-update gain (`model_update_gain`) | 0.1 | 0.069 / 0.081 | 0.043 / 0.061 | 0.071 / 0.085 | model | met |
 | Release phases, re-enable, recovery from VINT = 0 V, band hold, supply step | all lock | all lock | all lock | all lock | model | met |
-| Mismatch samples lock (`model_mismatch`) | every sample | | 9 of 10 / 10 of 10 | | model | open ('tool:'): ngspice found no operating point for sample 5 at -40 C |
-| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:') |
-| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.21 / 0.41 % | 0.48 / 1.02 % | 0.27 / 0.75 % | schematic | met |
-| Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 28.8 ps | 100.2 ps | 15.4 ps | schematic | open at typical and the slow corner |
-| Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -14.31 / +16.50 mV | | schematic | open (was met before the input filter) |
-| Detector hysteresis | 1 mV | 0.010 mV | 0.050 mV | 0.263 mV | schematic | met |
-| PFD polarity and missed edges | right | right | right | right | schematic | met |
+| Mismatch samples lock (`model_mismatch`) | every sample | | 10 of 10 / 10 of 10 | | model | met |
+| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:'); the restoring build locked at typical, 27 C (below) |
+| Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.20 / 0.42 % | 0.46 / 1.00 % | 0.27 / 0.75 % | schematic | met |
+| Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 6.6 ps | 50.3 ps | 5.2 ps | schematic | open at the slow corner |
+| Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -9.94 / +10.85 mV | | schematic | met |
+| Detector hysteresis | 1 mV | 0.024 mV | 0.077 mV | 0.182 mV | schematic | met |
+| PFD polarity and missed edges | right | right | right | right | schematic | met (fast corner from a rerun with a 0.4 ns step cap, below) |
 | Bridge driver on-resistance | 0.1 % at the slow corner | 0.044 % | 0.081 % | | schematic | met |
-| Detection delay change, 1.08 to 1.32 V | 20 ps | no figure (ngspice stopped one transient; 48 ps printed) | 72 ps | no figure (ngspice stopped) | schematic | open |
+| Detection delay change, 1.08 to 1.32 V | 20 ps | 17 ps | 11 ps | 37.5 ps | schematic | open at the fast corner |
 | CCO top, code 63, VINT 0.7 V | 16 MHz at the slow corner | | 42.7 MHz | | schematic | met |
 | CCO bottom, code 0, VINT 0.4 V | 4.5 MHz at the fast corner | | | 2.64 MHz | schematic | met |
 | F(0.4 V)/F(0.5 V) | at most 0.55 | 0.207 / 0.420 | 0.234 / 0.442 | 0.349 / 0.463 | schematic | met |
