@@ -98,7 +98,7 @@ CPU time
 
 The times below are seconds of wall time for one run, from the file times of
 each run folder of the ``signoff run`` in the clean clone of ``.ci/run``,
-with eight simulations at a time on 8 cores and nothing else running. A
+with eight simulations at a time on 8 cores. A
 range covers the two temperature ends, and the ``release`` figures cover its
 eight phases. Runs that ngspice stopped with "timestep too small" are
 included as they ran. The file times also count any wait between writing a
@@ -114,73 +114,80 @@ more than their 6-minute limit, so those two rows are upper bounds only.
      - slow
      - fast
    * - ``cp``
-     - 112 to 117
-     - 116 to 129
-     - 98 to 110
+     - 111 to 119
+     - 106 to 135
+     - 105 to 123
    * - ``cp_charge``
-     - 9
-     - 8
-     - 11
-   * - ``offset``
      - 14
-     - 22 (13 to 21 a sample)
-     - 23
+     - 14
+     - 13
+   * - ``offset``
+     - 16
+     - 22 (14 to 27 a sample)
+     - 22
    * - ``det_polarity``
-     - 245
-     - 250
-     - 246
+     - 323
+     - 343
+     - 326
    * - ``detpath``
-     - 515
-     - 555
-     - 386
+     - 686
+     - 681
+     - 588
    * - ``tuning``
-     - 103 to 148
-     - 127 to 167
-     - 86 to 97
+     - 114 to 146
+     - 124 to 154
+     - 84 to 86
    * - ``cco_range``
      - 
-     - 213
-     - 165
+     - 245
+     - 167
    * - ``startup``
-     - 174 to 182
-     - 137 to 139
-     - 204 to 226
+     - 156 to 175
+     - 122 to 154
+     - 190 to 204
    * - ``lockpoint``
-     - 403 to 555
-     - 367 to 564 (19 to 1229 a sample)
-     - 585 to 1213
+     - 567 to 570
+     - 520 to 581 (379 to 1112 a sample)
+     - 550 to 575
    * - ``lockpoint_supply``
-     - 1463
+     - 2107
      - 
      - 
    * - ``loop_model``
-     - 521 to 578
-     - 432 to 493 (73 to 362 a sample)
-     - 404 to 464
+     - 589 to 604
+     - 492 to 539 (286 to 403 a sample)
+     - 496 to 702
    * - ``loop``
-     - 51 to 306
-     - 4 to 64 (44 to 587 a sample)
-     - 73 to 84
+     - 6 to 135
+     - 76 to 131 (63 to 671 a sample)
+     - 74 to 160
    * - ``release``
      - 
-     - 886 to 988
-     - 998 to 1173
+     - 957 to 1096
+     - 1059 to 1215
    * - ``reenable``
-     - 1560
+     - 1565
      - 
      - 
    * - ``supply``
-     - 486
+     - 524
      - 
      - 
 
-The whole ``.ci/run`` took 80 minutes of wall time (4,814 s) on 8 cores,
-4,674 s of it in the spec check. It ended SIGNOFF FAIL because four failing
-rows were not yet on the open list: detector_offset (16.50 mV at 3 sigma),
-lock_point_mismatch and lock_point_mismatch_polarity (two samples voided by
-ngspice) and model_mismatch (one sample voided by ngspice). The open list
-was then set to that run's failing rows, which it now matches item by item.
-No second full run was made. The planted pump fault was caught.
+The whole ``.ci/run`` took 95 minutes of wall time (5,712 s) on 8 cores,
+5,506 s of it in the spec check. Three design runs of ``det_polarity``
+shared the machine during its last 30 minutes, so the benches that ran
+then (``lockpoint`` samples at 125 C, ``lockpoint_supply``, ``loop_model``
+samples) read long. It ended SIGNOFF FAIL on one bench: ngspice stopped
+the first missed-edge transient of ``det_polarity`` at the fast corner at
+2.31 us, which voided ``det_polarity`` and ``det_missed_edge`` there.
+Every other failing row was on the open list. That transient now caps its
+step at 0.4 ns, and ``det_polarity`` rerun with ``signoff sim`` at each
+corner met both rows (Detector, design notes). No second full run was
+made. The planted pump fault was caught. The whole-loop decks stopped with
+"timestep too small" between 1.58 and 6.76 us at every corner and sample,
+except the loop deck at typical, 27 C, which reached the bench's 6-minute
+limit.
 
 Crossings
 ---------
