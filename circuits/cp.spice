@@ -27,7 +27,7 @@ xppb vcp vcp VDD VDD sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * UP SOURCE
 xpu cu vbp VDD VDD sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xpuc su vcp cu VDD sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; narrow, because this node's charge reaches VINT at each UP pulse (0.34 fC at 4 um, 0.09 fC at 1 um, fast, 1.08 V)
+xpuc su vcp cu VDD sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; narrow, because this node's charge reaches VINT at each UP pulse (0.34 fC at 4 um, 0.09 fC at 1 um, fast, 1.08 V, with the earlier switch drivers)
 
 * DN SINK
 xnd cd VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -38,7 +38,7 @@ xndc sd vcn cd VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; nar
 * than the follower's error and dumps no stored charge at turn-on.
 xsu VINT upb su VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xsui idle UP su VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xsd VINT DN sd VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+xsd VINT DN sd VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u  ; narrow, since the DN charge per pulse rose with VDD less at 0.15 and 0.2 um than at 0.3 um
 xsdi idle dnb sd VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 
 * IDLE FOLLOWER
@@ -66,7 +66,7 @@ xtgn VINT lenb idle VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtgp VINT LOOP_EN idle VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * INTEGRATOR
-* About 0.58 uA into 5.0 pF. At 4.8 pF the model's per-update gain reached 0.1005 at the fast corner hot.
+* About 0.58 uA into 5.0 pF. At 4.8 pF the model's per-update gain reached 0.1005 at the fast corner hot, at 5.0 pF 0.085.
 xcint1 VINT VSS cap_cmim w=41u l=41u
 xcint2 VINT VSS cap_cmim w=41u l=41u
 .ends cp

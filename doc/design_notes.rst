@@ -420,6 +420,10 @@ Charge pump
   areas of K's narrowed devices were corrected, so that corner rests on a
   few femtofarads and will move again with the layout. K2 meets the row
   at typical and at the fast corner and leaves the slow corner open.
+  Sizing the drivers trims the symptom. The cause is that each switch
+  facing VINT has only about VDD/2 less a threshold of overdrive, and a
+  cure at that depth (switches at the mirror side, or gates driven to a
+  level that does not follow VDD) has not been tried.
 
 Lock point
 ----------
@@ -1472,3 +1476,17 @@ Loop simulation
   ramps charge rsil and cap_cmim from the driver copies, and the detector's
   later pairs are larger. The extra current has not been traced block by
   block, and the supply_current row stays open.
+- Read back from the sign-off run: the model's main run at the slow
+  corner at -40 C (``loop_model``, ``main.rec``) closes the loop at
+  13.98 us on code 39 with VINT at the 0.449 V preset, then VINT rises
+  as a first-order settle (0.466 V at 15 us, 0.492 at 18, 0.502 at 22,
+  0.5048 at 31) to 0.505 V with no overshoot, and F settles at
+  14.02 MHz. The lock-point bench puts the transistor lock at that
+  corner at 12.837 MHz. The model's locked F is 7 to 9 % above the
+  transistor lock point at every corner and end of that run (10.91
+  against 10.142 MHz at typical at -40 C, 5.355 against 5.000 MHz at the
+  fast corner at 125 C), so the model's bridge and detection-path
+  figures do not yet place the lock where the circuit does. Its
+  dynamics rows are judged near its own lock, where the tuning slope and
+  so the update gain differ from the circuit's. This is the first thing
+  the model's agreement row will have to close.
