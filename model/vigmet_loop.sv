@@ -12,7 +12,8 @@ module vigmet_loop (
   // Every block figure is read from a file ("name value" lines, "tune CODE VINT F_MHZ",
   // "pump VINT IUP_UA IDN_UA"), so that one compiled model serves every corner.
   localparam int MAX_POINTS = 64;
-  localparam int MAX_DIVIDE = 512;
+  localparam int MAX_DIVIDE = 2048;
+  localparam int MAX_BANDS = 16;
   localparam real STEP = 1.0;           // ns, step of the ring phase
   localparam real UNSET = -1.0e30;
 
@@ -41,6 +42,10 @@ module vigmet_loop (
   int  pump_count;
   int  divide_count;                    // 0 for an exact divide-by-4
   int  divide_step [MAX_DIVIDE];        // counter states advanced on each F edge
+  int  band_count;                      // divide patterns, each for F from its band_f up
+  real band_f     [MAX_BANDS];          // MHz
+  int  band_first [MAX_BANDS];
+  int  band_size  [MAX_BANDS];
   real pump_vint [MAX_POINTS];
   real pump_up   [MAX_POINTS];
   real pump_dn   [MAX_POINTS];
@@ -56,6 +61,7 @@ module vigmet_loop (
     tune_count = 0;
     pump_count = 0;
     divide_count = 0;
+    band_count = 0;
     vdd = UNSET;
     bridge_tau = UNSET;
     bridge_step = UNSET;
@@ -95,11 +101,26 @@ module vigmet_loop (
         pump_up[pump_count]   = b;
         pump_dn[pump_count]   = c;
         pump_count++;
+      end else if (key == "divide_band") begin
+        if (fields != 2 || band_count == MAX_BANDS || a < 0.0 ||
+            (band_count > 0 && (a <= band_f[band_count - 1] || band_size[band_count - 1] == 0)))
+          $fatal(1, "model: bad divide_band line: %s", line);
+        band_f[band_count] = a;
+        band_first[band_count] = divide_count;
+        band_size[band_count] = 0;
+        band_count++;
       end else if (key == "divide") begin
         if (fields != 2 || divide_count == MAX_DIVIDE || a < 0.0 || a > 3.0 || a != $floor(a))
           $fatal(1, "model: bad divide line: %s", line);
+        if (band_count == 0) begin
+          band_f[0] = 0.0;
+          band_first[0] = 0;
+          band_size[0] = 0;
+          band_count = 1;
+        end
         divide_step[divide_count] = $rtoi(a);
         divide_count++;
+        band_size[band_count - 1]++;
       end else begin
         if (fields != 2) $fatal(1, "model: bad line: %s", line);
         if (key == "vdd") vdd = a;
@@ -134,6 +155,8 @@ module vigmet_loop (
         cco_tau_floor == UNSET || cco_fstop == UNSET)
       $fatal(1, "model: %s lacks a block figure", parameter_file);
     if (cco_fstart < cco_fstop) cco_fstart = cco_fstop;
+    if (band_count > 0 && (band_size[band_count - 1] == 0 || band_f[0] != 0.0))
+      $fatal(1, "model: %s has a divide band without steps, or none from 0 MHz", parameter_file);
     if (cco_tau <= 0 || cco_tau_exp < 0 || cco_tau_floor <= 0)
       $fatal(1, "model: %s has a ring lag that is not positive", parameter_file);
     if (tune_count < 2 || pump_count < 1 || vdd <= 0 || bridge_tau <= 0 || c_int <= 0 || reset_up < 0 || reset_dn < 0)
@@ -350,23 +373,27 @@ module vigmet_loop (
   // DIVIDER
   // Johnson counter: P rises, QR rises one F period later, then P and QR fall.
   // A divide pattern, measured on the transistor clkgen, gives the states advanced
-  // on each F edge from the first rising edge on, and is repeated.
+  // on each F edge from the first rising edge on, and is repeated. Where the
+  // pattern depends on F it comes in bands, and the band of the present F is used.
   logic qa, qb;
   logic p, pm, qr;
   int   count_state;
-  int   divide_index;
+  int   band;
+  int   divide_index [MAX_BANDS];
 
   always @(posedge f or negedge f or negedge en)
     if (en !== 1'b1) begin
       count_state = 0;
-      divide_index = 0;
+      for (int k = 0; k < MAX_BANDS; k++) divide_index[k] = 0;
       qa <= 1'b0;
       qb <= 1'b0;
     end else begin
       if (divide_count == 0) count_state = (count_state + (f ? 1 : 0)) % 4;
       else begin
-        count_state = (count_state + divide_step[divide_index]) % 4;
-        divide_index = (divide_index + 1) % divide_count;
+        band = 0;
+        for (int k = 1; k < band_count; k++) if (f_ring >= band_f[k]) band = k;
+        count_state = (count_state + divide_step[band_first[band] + divide_index[band]]) % 4;
+        divide_index[band] = (divide_index[band] + 1) % band_size[band];
       end
       qa <= (count_state == 1 || count_state == 2);
       qb <= (count_state == 2 || count_state == 3);
@@ -381,7 +408,8 @@ module vigmet_loop (
 
   initial begin
     qa = 1'b0; qb = 1'b0;
-    count_state = 0; divide_index = 0;
+    count_state = 0;
+    for (int k = 0; k < MAX_BANDS; k++) divide_index[k] = 0;
     p  = 1'b0; pm = 1'b0; qr = 1'b0;
   end
 

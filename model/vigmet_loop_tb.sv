@@ -4,6 +4,7 @@
 module vigmet_loop_tb;
 
   localparam real REF_HALF = 1000.0 / 24.0 / 2.0;   // ns, 24 MHz REF_CLK
+  localparam real VINT_SAMPLE = 50.0;                // ns
 
   logic       en, ref_clk, f, ready;
   logic [5:0] coarse, coarse_search, coarse_fixed;
@@ -98,6 +99,12 @@ module vigmet_loop_tb;
   // RECORD
   always @(posedge f) $fdisplay(record, "%.4f f %.6f", $realtime, loop.vint);
   always @(negedge loop.up or negedge loop.dn) $fdisplay(record, "%.4f v %.6f", $realtime, loop.vint);
+
+  // VINT also moves while the ring is stopped, when no edge samples it.
+  initial forever begin
+    #(VINT_SAMPLE);
+    if (en) $fdisplay(record, "%.4f v %.6f", $realtime, loop.vint);
+  end
   always @(en) $fdisplay(record, "%.4f en %0d", $realtime, en);
   always @(loop_en)
     if (loop_en === 1'b1) $fdisplay(record, "%.4f loop_en 1 %0d", $realtime, coarse);
