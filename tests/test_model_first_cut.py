@@ -12,10 +12,12 @@ import loopmodel  # noqa: E402
 
 PARAMS = os.path.join(ROOT, "tests", "cases", "first_cut_loop.params")
 MISSES = os.path.join(ROOT, "tests", "cases", "first_cut_known_misses.txt")
+RERUN = os.path.join(ROOT, "tests", "cases", "first_cut_rerun.table")
 
 # The first cut's closed-loop run at tt: code 32, EN at 1 us, LOOP_EN at 4 us.
 CODE, EN_AT, LOOP_EN_AT, STOP = 32, 1.0, 4.0, 20.0
 SWING_LOW, SWING_HIGH = 0.25, 0.80      # V, VINT reached 0.17 and 0.89 V in that run
+DEAD_LOW, DEAD_HIGH = 0.03, 0.34        # V, where the deck's other runs stopped for good
 
 
 def listed(name):
@@ -77,3 +79,86 @@ def test_first_cut_locks_open_loop_frequency_at_preset(binary, tmp_path):
     f_mhz = (len(edges) - 1) / (edges[-1] - edges[0]) * 1e3
     # 9.1 MHz at VINT = 0.52 V before the loop closed in the transistor run
     assert f_mhz == pytest.approx(9.1, rel=0.05)
+
+
+# THE SAME DECK RERUN
+# The documented run is one path of a loop that swings hard. The deck rerun on the same
+# kind of build at two LOOP_EN times took another: the ring stopped and restarted, then
+# stopped for good within 3.3 us of LOOP_EN.
+def read_rerun(path=RERUN):
+    table = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            fields = line.split()
+            try:
+                if len(fields) != 4:
+                    raise ValueError
+                loop_en, time, vint = (float(x) for x in fields[:3])
+                f_mhz = None if fields[3] == "-" else float(fields[3])
+            except ValueError:
+                raise ValueError(f"{os.path.basename(path)} line {number}: cannot read '{line.strip()}'")
+            table.setdefault(loop_en, []).append((time, vint, f_mhz))
+    return table
+
+
+def rerun_figures(rows, loop_en):
+    after = [row for row in rows if row[0] > loop_en]
+    running = [row[0] for row in after if row[2] is not None]
+    return {"restarts": loopmodel.restarts([row[2] for row in after]),
+            "last_running_us": max(running) - loop_en, "end_vint": after[-1][1]}
+
+
+def model_figures(binary, tmp_path, loop_en):
+    record = loopmodel.run_model(binary, PARAMS, str(tmp_path / "run.rec"), STOP, code=CODE,
+                                 loop_en_us=loop_en, en_us=EN_AT)
+    grid = np.arange(loop_en + 0.5, STOP + 1e-9, 0.5)
+    values = loopmodel.f_on_grid(record["edges"], grid * 1000.0)
+    running = [t for t, value in zip(grid, values) if value is not None]
+    return record, {"restarts": loopmodel.restarts(values),
+                    "last_running_us": (max(running) - loop_en) if running else 0.0,
+                    "end_vint": record["samples"][-1, 1]}
+
+
+def test_rerun_table_reads_both_runs():
+    table = read_rerun()
+    assert sorted(table) == [4.0, 4.2]
+    assert rerun_figures(table[4.0], 4.0) == {"restarts": 2, "last_running_us": pytest.approx(2.5), "end_vint": 0.031}
+    assert rerun_figures(table[4.2], 4.2) == {"restarts": 1, "last_running_us": pytest.approx(1.8), "end_vint": 0.301}
+
+
+def test_rerun_table_rejects_a_garbled_line(tmp_path):
+    path = tmp_path / "bad.table"
+    path.write_text("4.0 3.5 0.524 9.10\n4.0 4.0 0.527\n")
+    with pytest.raises(ValueError):
+        read_rerun(str(path))
+
+
+@pytest.mark.parametrize("loop_en", [4.0, 4.2])
+def test_first_cut_rerun_stops_for_good(binary, tmp_path, loop_en):
+    reference = rerun_figures(read_rerun()[loop_en], loop_en)
+    record, figures = model_figures(binary, tmp_path, loop_en)
+    problems = []
+    if loopmodel.lock_figures(record)["locked"]:
+        problems.append("the model locks")
+    if figures["last_running_us"] > STOP - loop_en - 4.0:
+        problems.append(f"the ring still runs {figures['last_running_us']:.1f} us after LOOP_EN")
+    if not DEAD_LOW <= figures["end_vint"] <= DEAD_HIGH:
+        problems.append(f"VINT ends at {figures['end_vint']:.3f} V")
+    ratio = figures["last_running_us"] / reference["last_running_us"]
+    if not 0.5 <= ratio <= 2.0:
+        problems.append(f"the ring last runs {figures['last_running_us']:.1f} us after LOOP_EN, "
+                        f"against {reference['last_running_us']:.1f} us on transistors")
+    judge(f"test_first_cut_rerun_stops_for_good[{loop_en}]", "; ".join(problems))
+
+
+@pytest.mark.parametrize("loop_en", [4.0, 4.2])
+def test_first_cut_rerun_restarts_before_it_stops(binary, tmp_path, loop_en):
+    reference = rerun_figures(read_rerun()[loop_en], loop_en)
+    _, figures = model_figures(binary, tmp_path, loop_en)
+    problem = ""
+    if figures["restarts"] < 1:
+        problem = (f"the ring never restarts after LOOP_EN, where the rerun restarted "
+                   f"{reference['restarts']} times")
+    judge(f"test_first_cut_rerun_restarts_before_it_stops[{loop_en}]", problem)

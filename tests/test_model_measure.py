@@ -188,3 +188,31 @@ def test_settled_period_with_vint_off_the_curve_is_no_lock(tmp_path):
     record = loopmodel.read_record(str(path))
     assert loopmodel.lock_figures(record)["locked"] == 1
     assert loopmodel.lock_figures(record, vint_range=(0.35, 0.85))["locked"] == 0
+
+
+# RING STOPS ON A GRID
+def test_f_on_grid_reads_frequency_and_stops():
+    edges = np.concatenate([np.arange(0.0, 2000.0, 100.0), np.arange(3000.0, 4000.0, 50.0)])
+    values = loopmodel.f_on_grid(edges, [1000.0, 2500.0, 3500.0])
+    assert values[0] == pytest.approx(10.0)
+    assert values[1] is None
+    assert values[2] == pytest.approx(20.0)
+
+
+def test_f_on_grid_needs_three_edges():
+    assert loopmodel.f_on_grid([900.0, 1100.0], [1000.0]) == [None]
+    assert loopmodel.f_on_grid([800.0, 900.0, 1100.0], [1000.0]) == [pytest.approx(1e3 / 150.0)]
+
+
+def test_f_on_grid_rejects_unordered_edges():
+    with pytest.raises(MeasureError):
+        loopmodel.f_on_grid([100.0, 50.0, 200.0], [100.0])
+    with pytest.raises(MeasureError):
+        loopmodel.f_on_grid([100.0, float("nan"), 200.0], [100.0])
+
+
+def test_restarts_count_returns_after_stops():
+    assert loopmodel.restarts([9.0, None, 8.0, None, None, 5.0, None]) == 2
+    assert loopmodel.restarts([None, 8.0]) == 1
+    assert loopmodel.restarts([8.0, 9.0, None, None]) == 0
+    assert loopmodel.restarts([]) == 0

@@ -191,6 +191,35 @@ def lock_figures(record, vint_range=(0.0, float("inf"))):
     }
 
 
+# RING STOPS
+GRID_WINDOW = 250.0     # ns, half width of the window that F is read over
+GRID_EDGES = 3          # rising F edges a window needs for F to be read
+
+
+def f_on_grid(edges, times, window=GRID_WINDOW, least=GRID_EDGES):
+    """F in MHz from the rising F edges (ns) within window of each time (ns), or None
+    where fewer than least edges fall there, as the ring is read as stopped."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("F edges must be finite and in time order")
+    values = []
+    for time in np.asarray(times, dtype=float):
+        inside = edges[(edges > time - window) & (edges < time + window)]
+        values.append((len(inside) - 1) / (inside[-1] - inside[0]) * 1e3 if len(inside) >= least else None)
+    return values
+
+
+def restarts(values):
+    """How often F comes back on the grid after reading as stopped (None)."""
+    count, stopped = 0, False
+    for value in values:
+        if value is None:
+            stopped = True
+        elif stopped:
+            count, stopped = count + 1, False
+    return count
+
+
 # RING LAG
 # The ring's frequency follows its current through the gm's mirror nodes, whose
 # time constant grows as their current falls. The lag is taken as
