@@ -257,6 +257,98 @@ Design runs on the restoring ngspice build
 These runs used the build of ngspice-45 that restores the last accepted
 solution after a rejected step. They are design runs, never sign-off.
 
+Closed-loop reference of the present design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop deck as committed (search co-simulated, ``tools/loopmeasure.py``)
+was run on this build with ``signoff sim CONFIG loop --corner C --samples 0
+--at temp=T`` (and ``--at vdd=V`` at typical), where CONFIG is a scratch
+configuration outside ``signoff/`` that includes ``signoff/vigmet.toml`` and
+sets ``patience = 15``. At the slow corner at -40 C and the fast corner at
+125 C the deck's end was moved to 27 us after LOOP_EN (about EN + 39 us),
+because the committed deck ends while the loop is still pulling. Each run
+took 10 to 35 minutes of wall time. F locked is the mean over a settled
+window with no kick, and the lock point is that of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 16 12 10 10
+
+   * - Corner
+     - lock from EN (us)
+     - F locked (MHz)
+     - lock point (MHz), closed less held
+     - VINT (V)
+     - supply (uA)
+     - overshoot
+   * - tt, 1.2 V, 27 C
+     - 16.48
+     - 8.048
+     - 8.043, +0.06 %
+     - 0.501
+     - 75.2
+     -
+   * - tt, 1.08 V, 27 C
+     - 13.3
+     - 8.050, 7 periods, not settled
+     - 8.0436, +0.08 %
+     - 0.451
+     - 70.1
+     -
+   * - tt, 1.32 V, 27 C
+     - 13.1
+     - 8.036, still rising
+     - 8.0418, -0.07 %
+     - 0.555
+     - 79.5
+     -
+   * - slow, -40 C, long run
+     - 21.7
+     - 12.852
+     - 12.837, +0.11 %
+     - 0.484
+     - 82.4
+     - 0.25 %
+   * - slow, 125 C, long run
+     - 16.0, then a kick at 36 us
+     - 7.764
+     - 7.761, +0.03 %
+     - 0.446
+     - 66.8
+     -
+   * - fast, 125 C, long run
+     - 29.6
+     - 5.009, still falling slowly
+     - 5.000, +0.18 %
+     - 0.486
+     - 76.4
+     - 7.1 %
+
+- The committed deck ends 7 us after LOOP_EN and printed locked = 0 at the
+  slow corner at -40 C and the fast corner at 125 C, where the loop locked
+  later within 40 us of EN. The search lands at 8.1 to 8.3 MHz at every
+  corner, so the loop alone pulls F by +54 % to -38 % there.
+- A locked loop took a kick four times in these runs: VINT stepped by 7 to
+  10 mV within one drive period and F moved by up to 4 % for about 5 us.
+  Mismatch samples 1 and 2 at the slow corner at 125 C, run to about
+  EN + 39 us, kicked every few microseconds; sample 1 never locked and
+  sample 2 locked at 36.9 us. At -40 C both locked (24.4 and 21.8 us).
+- The same deck with ``.option reltol=1e-4 chgtol=1e-16`` at the slow
+  corner at 125 C settled to 7.7688 MHz with no kick, and samples 1 and 2
+  there locked with no kick, so the kicks and the wander come from the
+  deck's default tolerances in every run tried. At that tolerance d_cosim
+  printed "time reversal ... in Icarus Shim VPI" during the search, which
+  voids the run for sign-off.
+- The supply deck at typical drops F to 3.4 MHz (43 %) at the step from
+  1.08 V to 1.32 V, because VREF is a share of VDD, and the loop needs
+  about 16 us to settle again. With its 10 us after the step it read
+  5.2 C/V, with 24 us 0.34 C/V.
+- READY rose 256 REF_CLK cycles after LOOP_EN, at 23.6 us at the fast
+  corner at 125 C, with F still 2 % below its final value.
+
+Earlier runs
+~~~~~~~~~~~~
+
 - The loop bench at typical, 27 C, on the present design, with the same
   command as the run below and a scratch configuration in
   ``build/design/restore2``: it ran
@@ -283,3 +375,25 @@ solution after a rejected step. They are design runs, never sign-off.
   level with LOOP_EN at 4 us, run to 6.5 us (175 CPU s), to see why the
   model does not reproduce the first cut's closed loop. P toggled 183 to
   331 ns apart against 435 ns.
+- The first cut's gm, cco and clkgen at code 32, with its bridge and
+  detector as load and VINT held through 1 kohm at eleven levels from
+  0.38 to 0.90 V, at tt, 1.2 V, 27 C, with ``tran 2n`` as in the first
+  cut's closed-loop run (scratch decks in a worktree of the first cut,
+  ``signoff sim CONFIG fcdiv_NNN --corner tt --samples 0 --at temp=27``).
+  ngspice-45 stopped every one of them between 0.60 and 3.04 us, and the
+  restoring build carried each to its end in 135 to 218 CPU s. The
+  counter advanced 1.74 to 2.42 states a rising F edge, against one, at
+  every level from 2.46 to 17.6 MHz, and the same deck with ``tran 0.2n``
+  divided by four exactly at 0.38, 0.52 and 0.80 V (180 to 490 CPU s).
+  At 0.52 V a 1 ns step gave 1.47 states a rising edge and a 0.5 ns step
+  1.24. The patterns are typed into the first cut's case, one band per
+  level (Loop model, design notes).
+- The first cut's closed-loop deck (its top level at code 32 through the
+  kit buffers, EN at 1 us, LOOP_EN_L at 4.0 us and, in a second run, at
+  4.2 us, ``tran 2n 20u``) in the same worktree, with VINT, F, P, PM, QR,
+  VO, UP, DN, the four PFD flip-flops and the counter saved. Each reached
+  20 us in 162 CPU s. Neither repeated the documented swing to 0.89 V:
+  the ring stopped and restarted twice (once at 4.2 us) and stopped for
+  good 3.2 us (2.0 us) after LOOP_EN with VINT at 0.031 V (0.301 V).
+  ``tests/cases/first_cut_rerun.table`` holds both runs read every 0.5 us
+  (Loop model, design notes).

@@ -1440,6 +1440,61 @@ Loop model
   (5.90 MHz at typical at -40 C). The recovery case starts from the floor
   ring and is not affected. Open.
 
+- The case's divide pattern had been measured at VINT 0.52 V only, and the
+  model used it at every F. We tested whether the 2 ns step's miscount
+  depends on F, so that the counter would count right on a slow ring and
+  wrong on a fast one and drive the swing. It does not. The first cut's
+  gm, cco and clkgen with the bridge and detector as load, VINT held at
+  eleven levels from 0.38 to 0.90 V, ``tran 2n`` on the restoring build,
+  advanced 1.74 to 2.42 states a rising F edge at every level from 2.46 to
+  17.6 MHz, with no trend (Benches, design runs). The same deck at 0.2 ns
+  divided by four exactly at 0.38, 0.52 and 0.80 V. The case now holds the
+  eleven patterns, and the model takes the pattern of the level nearest
+  the ring's present F (``divide_band`` lines).
+- A scratch model in which VO also follows D at each drive edge's jump
+  (the idea of the entry above) was tried again with the new patterns. The
+  rerun below gives it no support. The first cut's VO kept its level for
+  400 ns after LOOP_EN through four drive edges, one of them after a 49 ns
+  half period, and the rerun shows DN held for a VO edge that never came,
+  which is exactly what that rule removes. The rule was dropped and the
+  model keeps VO to the scheduled crossings.
+- The first cut's closed-loop deck was rerun on the restoring build with
+  LOOP_EN at 4.0 and at 4.2 us (162 CPU s each, all loop signals saved).
+  Neither run repeats the documented swing to 0.89 V. With LOOP_EN at
+  4.0 us VINT went 0.46, 0.31 (ring read as stopped), 0.46, 0.36 (stopped),
+  0.46 and 0.15 V at 0.5 us intervals from 4.5 us, and the ring stopped
+  for good at 7.2 us with VINT at 0.031 V. With LOOP_EN at 4.2 us it
+  stopped once, restarted, and stopped for good at 6.2 us with VINT at
+  0.301 V. Both match the deck's other runs, which stopped for good
+  between 0.03 and 0.34 V. The saved signals show each mechanism that
+  the model carries:
+
+  - a QR edge whose VO partner never comes in its PM half period holds
+    DN to the end of that half period (137 ns at 4.17 us, VINT 0.467 to
+    0.311 V);
+  - a ring slowed by a low VINT leaves a VO edge waiting for its QR
+    partner, and that UP pulse lifts VINT back (187 ns at 4.41 us, 0.33 to
+    0.57 V, and 189 ns at 5.07 us), which is how the ring restarts;
+  - the last DN hold (157 ns from 7.23 us) takes VINT from 0.150 to
+    0.031 V and ends when VO's edge comes, so both flip-flops of that
+    half period are set, nothing is held, and the ring stays stopped.
+
+- On the model with the eleven patterns, LOOP_EN at 4.0 us gave VINT 0.46,
+  0.41, 0.48, 0.46 and 0.35 V at the same times and a ring stopped for
+  good at 6.6 us with VINT at 0.142 V, and LOOP_EN at 4.2 us one stop and
+  restart, then a stop for good at 5.7 us with VINT at 0.104 V. Over 24
+  LOOP_EN times from 4.0 to 4.92 us no run settled, in 13 the ring fell
+  below its 1.5 MHz stop level and started again one to four times, and
+  in every one it stopped for good by 20 us with VINT between 0 and
+  0.28 V (model runs by hand). The model therefore reproduces the
+  deck's course as the rerun shows it, except that at 4.0 us its ring
+  slows to 4.6 MHz without being read as stopped. The documented run
+  stays a listed miss, and the rerun at 4.0 us is a second listed miss
+  for its two restarts.
+- The model record now samples VINT every 50 ns while EN is high, since a
+  stopped ring gives no F edge to sample it, and a DN hold that ran VINT
+  down to 0 V was read at its last value before the stop.
+
 Loop simulation
 ---------------
 

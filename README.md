@@ -62,7 +62,7 @@ Figures at -40 C and 125 C are given as a pair.
 | Per-update gain (`model_update_gain`) | 0.1 | 0.069 / 0.081 | 0.043 / 0.061 | 0.071 / 0.085 | model | met |
 | Release phases, re-enable, recovery from VINT = 0 V, band hold, supply step | all lock | all lock | all lock | all lock | model | met |
 | Mismatch samples lock (`model_mismatch`) | every sample | | 10 of 10 / 10 of 10 | | model | met |
-| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:'); the restoring build locked at typical, 27 C (below) |
+| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:'); on the restoring build the loop locked at every corner run (below) |
 | Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.20 / 0.42 % | 0.46 / 1.00 % | 0.27 / 0.75 % | schematic | met |
 | Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 6.6 ps | 50.3 ps | 5.2 ps | schematic | open at the slow corner |
 | Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -9.94 / +10.85 mV | | schematic | met |
@@ -77,7 +77,9 @@ Figures at -40 C and 125 C are given as a pair.
 | Band step | 3 % | 1.43 / 1.22 % | 1.40 / 1.21 % | 1.52 / 1.11 % | schematic | met |
 | Start-up from a supply ramp, and the ring on the floor current alone | started | 1 / 1 | 1 / 1 | 1 / 1 | schematic | met |
 
-On the restoring ngspice build (a design run, never sign-off) the loop deck at typical, 27 C, locked 16.48 us after EN at FOUT 8.048 MHz, within 0.06 % of the lock point, and the supply drew 75.2 uA against 70 uA. That current is open (`supply_current`) and not yet traced block by block.
+On the restoring ngspice build (design runs, never sign-off, `doc/benches.rst`) the loop deck locked at typical at 1.08, 1.2 and 1.32 V, at the slow corner at both temperature ends and at the fast corner at 125 C, 13 to 30 us after EN and within 0.18 % of the lock point where it had settled. The committed deck ends 7 us after LOOP_EN, too early for the slow corner at -40 C and the fast corner at 125 C. At the deck's default tolerances a locked loop took occasional kicks of 7 to 10 mV on VINT, and mismatch sample 1 at the slow corner at 125 C never locked, while at `reltol=1e-4 chgtol=1e-16` the same runs settled with no kick. The supply drew 75.2 uA at typical and 82.4 uA at the slow corner at -40 C against 70 uA (`supply_current`), and a supply step from 1.08 to 1.32 V drops F to 43 % for about 16 us because VREF follows VDD.
+
+The loop model was checked against the first cut's closed loop, a loop that swings hard and stops. On the same build that deck, rerun at two LOOP_EN times, stopped and restarted its ring and then stopped for good 2 to 3 us after LOOP_EN with VINT at 0.03 and 0.30 V, and the model, given the first cut's block figures, takes the same course, except that at the earlier LOOP_EN time its ring slows without stopping before it stops for good, a listed miss (`tests/test_model_first_cut.py`). A documented earlier run of that deck swung VINT up to 0.89 V, which neither the rerun nor the model repeats, and it stays a listed miss.
 
 ## Commands
 
