@@ -389,11 +389,11 @@ Earlier runs
   1.24. The patterns are typed into the first cut's case, one band per
   level (Loop model, design notes).
 - The first cut's closed-loop deck (its top level at code 32 through the
-  kit buffers, EN at 1 us, LOOP_EN_L at 4.0 us and, in a second run, at
-  4.2 us, ``tran 2n 20u``) in the same worktree, with VINT, F, P, PM, QR,
-  VO, UP, DN, the four PFD flip-flops and the counter saved. Each reached
-  20 us in 162 CPU s. Neither repeated the documented swing to 0.89 V:
-  the ring stopped and restarted twice (once at 4.2 us) and stopped for
-  good 3.2 us (2.0 us) after LOOP_EN with VINT at 0.031 V (0.301 V).
-  ``tests/cases/first_cut_rerun.table`` holds both runs read every 0.5 us
-  (Loop model, design notes).
+  kit buffers, EN at 1 us, LOOP_EN_L at 4.0, 4.1 or 4.2 us,
+  ``tran 2n 20u``) in the same worktree, with VINT, F, P, PM, QR, VO, UP,
+  DN, the four PFD flip-flops and the counter saved. Each reached 20 us in
+  146 to 162 CPU s. None repeated the documented swing to 0.89 V. The
+  ring stopped and restarted twice, not at all and once, and stopped for
+  good 3.2, 1.9 and 2.0 us after LOOP_EN with VINT at 0.031, 0.000 and
+  0.301 V. ``tests/cases/first_cut_rerun.table`` holds the three runs read
+  every 0.5 us (Loop model, design notes).

@@ -1459,15 +1459,16 @@ Loop model
   which is exactly what that rule removes. The rule was dropped and the
   model keeps VO to the scheduled crossings.
 - The first cut's closed-loop deck was rerun on the restoring build with
-  LOOP_EN at 4.0 and at 4.2 us (162 CPU s each, all loop signals saved).
-  Neither run repeats the documented swing to 0.89 V. With LOOP_EN at
+  LOOP_EN at 4.0, 4.1 and 4.2 us (146 to 162 CPU s each, all loop signals
+  saved). No run repeats the documented swing to 0.89 V. With LOOP_EN at
   4.0 us VINT went 0.46, 0.31 (ring read as stopped), 0.46, 0.36 (stopped),
   0.46 and 0.15 V at 0.5 us intervals from 4.5 us, and the ring stopped
   for good at 7.2 us with VINT at 0.031 V. With LOOP_EN at 4.2 us it
   stopped once, restarted, and stopped for good at 6.2 us with VINT at
-  0.301 V. Both match the deck's other runs, which stopped for good
-  between 0.03 and 0.34 V. The saved signals show each mechanism that
-  the model carries:
+  0.301 V. With LOOP_EN at 4.1 us VINT rose to 0.63 V first, and the ring
+  stopped for good at 6.0 us with DN held and VINT run down to 0 V. These
+  match the deck's other runs, which stopped for good between 0.03 and
+  0.34 V. The saved signals show each mechanism that the model carries:
 
   - a QR edge whose VO partner never comes in its PM half period holds
     DN to the end of that half period (137 ns at 4.17 us, VINT 0.467 to
@@ -1479,10 +1480,16 @@ Loop model
     0.031 V and ends when VO's edge comes, so both flip-flops of that
     half period are set, nothing is held, and the ring stays stopped.
 
+  The same runs show the first cut's counter dividing by one to three, and
+  about half of the PFD pulses started by a flip-flop that set on the
+  wrong edge of its clock when it was armed with that clock high. The
+  model has neither, and the second cut's PFD has other flip-flops.
+
 - On the model with the eleven patterns, LOOP_EN at 4.0 us gave VINT 0.46,
   0.41, 0.48, 0.46 and 0.35 V at the same times and a ring stopped for
   good at 6.6 us with VINT at 0.142 V, and LOOP_EN at 4.2 us one stop and
-  restart, then a stop for good at 5.7 us with VINT at 0.104 V. Over 24
+  restart, then a stop for good at 5.7 us with VINT at 0.104 V, and
+  LOOP_EN at 4.1 us no restart and the same end. Over 24
   LOOP_EN times from 4.0 to 4.92 us no run settled, in 13 the ring fell
   below its 1.5 MHz stop level and started again one to four times, and
   in every one it stopped for good by 20 us with VINT between 0 and

@@ -237,7 +237,7 @@ hand from the first-cut netlists (findings 17 to 24). No limit was changed.
        first cut's parameters before it stands in for the loop.
      - the model's first-cut tests in ``make test``: the documented run
        (a listed miss, since the same deck rerun does not repeat its swing)
-       and the deck's rerun at two LOOP_EN times
+       and the deck's rerun at three LOOP_EN times
    * - 21
      - A lock-point run costs 4 to 8 CPU minutes, so its 28 runs add about
        3.5 CPU hours to CI.

@@ -17,7 +17,7 @@ RERUN = os.path.join(ROOT, "tests", "cases", "first_cut_rerun.table")
 # The first cut's closed-loop run at tt: code 32, EN at 1 us, LOOP_EN at 4 us.
 CODE, EN_AT, LOOP_EN_AT, STOP = 32, 1.0, 4.0, 20.0
 SWING_LOW, SWING_HIGH = 0.25, 0.80      # V, VINT reached 0.17 and 0.89 V in that run
-DEAD_LOW, DEAD_HIGH = 0.03, 0.34        # V, where the deck's other runs stopped for good
+RING_STOP = 0.35                        # V, the ring stops below this at code 32
 
 
 def listed(name):
@@ -83,8 +83,8 @@ def test_first_cut_locks_open_loop_frequency_at_preset(binary, tmp_path):
 
 # THE SAME DECK RERUN
 # The documented run is one path of a loop that swings hard. The deck rerun on the same
-# kind of build at two LOOP_EN times took another: the ring stopped and restarted, then
-# stopped for good within 3.3 us of LOOP_EN.
+# kind of build at three LOOP_EN times took another: the ring stopped and restarted, or
+# not, then stopped for good within 3.3 us of LOOP_EN with VINT below the ring's stop.
 def read_rerun(path=RERUN):
     table = {}
     with open(path) as handle:
@@ -123,7 +123,8 @@ def model_figures(binary, tmp_path, loop_en):
 
 def test_rerun_table_reads_both_runs():
     table = read_rerun()
-    assert sorted(table) == [4.0, 4.2]
+    assert sorted(table) == [4.0, 4.1, 4.2]
+    assert rerun_figures(table[4.1], 4.1) == {"restarts": 0, "last_running_us": pytest.approx(1.4), "end_vint": 0.0}
     assert rerun_figures(table[4.0], 4.0) == {"restarts": 2, "last_running_us": pytest.approx(2.5), "end_vint": 0.031}
     assert rerun_figures(table[4.2], 4.2) == {"restarts": 1, "last_running_us": pytest.approx(1.8), "end_vint": 0.301}
 
@@ -135,7 +136,7 @@ def test_rerun_table_rejects_a_garbled_line(tmp_path):
         read_rerun(str(path))
 
 
-@pytest.mark.parametrize("loop_en", [4.0, 4.2])
+@pytest.mark.parametrize("loop_en", [4.0, 4.1, 4.2])
 def test_first_cut_rerun_stops_for_good(binary, tmp_path, loop_en):
     reference = rerun_figures(read_rerun()[loop_en], loop_en)
     record, figures = model_figures(binary, tmp_path, loop_en)
@@ -144,8 +145,8 @@ def test_first_cut_rerun_stops_for_good(binary, tmp_path, loop_en):
         problems.append("the model locks")
     if figures["last_running_us"] > STOP - loop_en - 4.0:
         problems.append(f"the ring still runs {figures['last_running_us']:.1f} us after LOOP_EN")
-    if not DEAD_LOW <= figures["end_vint"] <= DEAD_HIGH:
-        problems.append(f"VINT ends at {figures['end_vint']:.3f} V")
+    if figures["end_vint"] >= RING_STOP:
+        problems.append(f"VINT ends at {figures['end_vint']:.3f} V, where the ring would run")
     ratio = figures["last_running_us"] / reference["last_running_us"]
     if not 0.5 <= ratio <= 2.0:
         problems.append(f"the ring last runs {figures['last_running_us']:.1f} us after LOOP_EN, "
@@ -153,6 +154,7 @@ def test_first_cut_rerun_stops_for_good(binary, tmp_path, loop_en):
     judge(f"test_first_cut_rerun_stops_for_good[{loop_en}]", "; ".join(problems))
 
 
+# only the runs whose ring restarted on transistors
 @pytest.mark.parametrize("loop_en", [4.0, 4.2])
 def test_first_cut_rerun_restarts_before_it_stops(binary, tmp_path, loop_en):
     reference = rerun_figures(read_rerun()[loop_en], loop_en)

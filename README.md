@@ -79,7 +79,7 @@ Figures at -40 C and 125 C are given as a pair.
 
 On the restoring ngspice build (design runs, never sign-off, `doc/benches.rst`) the loop deck locked at typical at 1.08, 1.2 and 1.32 V, at the slow corner at both temperature ends and at the fast corner at 125 C, 13 to 30 us after EN and within 0.18 % of the lock point where it had settled. The committed deck ends 7 us after LOOP_EN, too early for the slow corner at -40 C and the fast corner at 125 C. At the deck's default tolerances a locked loop took occasional kicks of 7 to 10 mV on VINT, and mismatch sample 1 at the slow corner at 125 C never locked, while at `reltol=1e-4 chgtol=1e-16` the same runs settled with no kick. The supply drew 75.2 uA at typical and 82.4 uA at the slow corner at -40 C against 70 uA (`supply_current`), and a supply step from 1.08 to 1.32 V drops F to 43 % for about 16 us because VREF follows VDD.
 
-The loop model was checked against the first cut's closed loop, a loop that swings hard and stops. On the same build that deck, rerun at two LOOP_EN times, stopped and restarted its ring and then stopped for good 2 to 3 us after LOOP_EN with VINT at 0.03 and 0.30 V, and the model, given the first cut's block figures, takes the same course, except that at the earlier LOOP_EN time its ring slows without stopping before it stops for good, a listed miss (`tests/test_model_first_cut.py`). A documented earlier run of that deck swung VINT up to 0.89 V, which neither the rerun nor the model repeats, and it stays a listed miss.
+The loop model was checked against the first cut's closed loop, a loop that swings hard and stops. On the same build that deck, rerun at three LOOP_EN times, stopped and restarted its ring or not, and then stopped for good 2 to 3 us after LOOP_EN with VINT between 0 and 0.30 V, and the model, given the first cut's block figures, takes the same course, except that at the earlier LOOP_EN time its ring slows without stopping before it stops for good, a listed miss (`tests/test_model_first_cut.py`). A documented earlier run of that deck swung VINT up to 0.89 V, which neither the rerun nor the model repeats, and it stays a listed miss.
 
 ## Commands
 
