@@ -346,6 +346,11 @@ window with no kick, and the lock point is that of the sign-off run.
 - READY rose 256 REF_CLK cycles after LOOP_EN, at 23.6 us at the fast
   corner at 125 C, with F still 2 % below its final value.
 
+- The release deck at the slow corner at -40 C with LOOP_EN held back
+  400 ns (``--at release_step=4``), same configuration: locked 22.1 us
+  after EN at 12.852 MHz with VINT at 0.487 V, 0.07 % overshoot and
+  82.5 uA of supply current (``build/design/restore3``).
+
 Earlier runs
 ~~~~~~~~~~~~
 
