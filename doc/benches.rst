@@ -350,6 +350,12 @@ window with no kick, and the lock point is that of the sign-off run.
   400 ns (``--at release_step=4``), same configuration: locked 22.1 us
   after EN at 12.852 MHz with VINT at 0.487 V, 0.07 % overshoot and
   82.5 uA of supply current (``build/design/restore3``).
+- The re-enable deck at typical, 27 C, same configuration: the loop
+  locked at 8.044 MHz about 18 us after EN, took a kick at 22 us, searched
+  again after EN was toggled at 24.4 us and locked again at 8.06 MHz by
+  about 41 us. A second kick at 47 us (VINT up 6 mV, F up 4 %) was still
+  settling when the deck ended at 51 us, so the bench printed locked = 0.
+  The supply drew 76.3 uA at the end.
 
 Earlier runs
 ~~~~~~~~~~~~
