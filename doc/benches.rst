@@ -98,12 +98,11 @@ CPU time
 
 The times below are seconds of wall time for one run, from the file times of
 each run folder of the ``signoff run`` in the clean clone of ``.ci/run``,
-with eight simulations at a time on 8 cores. A
-range covers the two temperature ends, and the ``release`` figures cover its
-eight phases. Runs that ngspice stopped with "timestep too small" are
-included as they ran. The file times also count any wait between writing a
-run's deck and starting it, which is why ``release`` and ``reenable`` show
-more than their 6-minute limit, so those two rows are upper bounds only.
+with eight simulations at a time on 8 cores and nothing else on the
+machine but one restoring-build design run (the re-enable deck) during its
+first 11 minutes. A range covers the two temperature ends, and the
+``release`` figures cover its eight phases. Runs that ngspice stopped with
+"timestep too small" are included as they ran.
 
 .. list-table::
    :header-rows: 1
@@ -114,80 +113,75 @@ more than their 6-minute limit, so those two rows are upper bounds only.
      - slow
      - fast
    * - ``cp``
-     - 111 to 119
-     - 106 to 135
-     - 105 to 123
+     - 54 to 58
+     - 57 to 70
+     - 54
    * - ``cp_charge``
-     - 14
-     - 14
-     - 13
+     - 6
+     - 5
+     - 5
    * - ``offset``
-     - 16
-     - 22 (14 to 27 a sample)
-     - 22
+     - 9
+     - 9 (8 to 11 a sample)
+     - 13
    * - ``det_polarity``
-     - 323
-     - 343
-     - 326
+     - 139
+     - 135
+     - 152
    * - ``detpath``
-     - 686
-     - 681
-     - 588
+     - 274
+     - 291
+     - 270
    * - ``tuning``
-     - 114 to 146
-     - 124 to 154
-     - 84 to 86
+     - 63 to 76
+     - 73 to 97
+     - 51 to 52
    * - ``cco_range``
-     - 
-     - 245
-     - 167
+     -
+     - 120
+     - 95
    * - ``startup``
-     - 156 to 175
-     - 122 to 154
-     - 190 to 204
+     - 104 to 108
+     - 71 to 83
+     - 102 to 107
    * - ``lockpoint``
-     - 567 to 570
-     - 520 to 581 (379 to 1112 a sample)
-     - 550 to 575
+     - 224 to 235
+     - 219 to 223 (154 to 470 a sample)
+     - 219 to 240
    * - ``lockpoint_supply``
-     - 2107
-     - 
-     - 
+     - 895
+     -
+     -
    * - ``loop_model``
-     - 589 to 604
-     - 492 to 539 (286 to 403 a sample)
-     - 496 to 702
+     - 269 to 270
+     - 229 to 244 (143 to 183 a sample)
+     - 231 to 292
    * - ``loop``
-     - 6 to 135
-     - 76 to 131 (63 to 671 a sample)
-     - 74 to 160
+     - 68 to 187
+     - 42 to 71 (33 to 383 a sample)
+     - 39 to 83
    * - ``release``
-     - 
-     - 957 to 1096
-     - 1059 to 1215
+     -
+     - 506 to 563
+     - 549 to 627
    * - ``reenable``
-     - 1565
-     - 
-     - 
+     - 815
+     -
+     -
    * - ``supply``
-     - 524
-     - 
-     - 
+     - 286
+     -
+     -
 
-The whole ``.ci/run`` took 95 minutes of wall time (5,712 s) on 8 cores,
-5,506 s of it in the spec check. Three design runs of ``det_polarity``
-shared the machine during its last 30 minutes, so the benches that ran
-then (``lockpoint`` samples at 125 C, ``lockpoint_supply``, ``loop_model``
-samples) read long. It ended SIGNOFF FAIL on one bench: ngspice stopped
-the first missed-edge transient of ``det_polarity`` at the fast corner at
-2.31 us, which voided ``det_polarity`` and ``det_missed_edge`` there.
-Every other failing row was on the open list. That transient now caps its
-step at 0.4 ns, and ``det_polarity`` rerun with ``signoff sim`` at each
-corner met both rows (Detector, design notes). No second full run was
-made. The planted pump fault was caught. The whole-loop decks stopped with
-"timestep too small" between 1.58 and 6.76 us at every corner and sample,
-except the loop deck at typical, 27 C, which reached the bench's 6-minute
-limit.
+The whole ``.ci/run`` took 43 minutes of wall time (2,563 s) on 8 cores,
+2,427 s of it in the spec check and 72 s in the planted fault, and ended
+SIGNOFF OPEN with every failing row on the open list. The earlier 95
+minutes had design runs sharing the machine. ``lockpoint_supply`` is the
+longest single bench and sets the end of the spec check. The whole-loop
+decks stopped with "timestep too small" between 1.58 and 6.76 us at every
+corner and sample, the release deck at 2.92 us (slow) and 3.72 us (fast)
+in every phase, the re-enable deck at 4.85 us and the supply deck at
+4.39 us. None reached its 6-minute limit.
 
 Crossings
 ---------

@@ -47,7 +47,7 @@ This is the second cut. Every block is on transistors and the lock of the loop i
 
 ## Results
 
-Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of the last `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). That run ended SIGNOFF FAIL only because ngspice stopped the missed-edge transient of `det_polarity` at the fast corner. That transient now caps its step at 0.4 ns, and `det_polarity` rerun at each corner with `signoff sim` met both of its rows. The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
+Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of the last `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). That run ended SIGNOFF OPEN, with every failing row on the open list, in 43 minutes. The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
 
 Figures at -40 C and 125 C are given as a pair.
 
@@ -62,12 +62,12 @@ Figures at -40 C and 125 C are given as a pair.
 | Per-update gain (`model_update_gain`) | 0.1 | 0.069 / 0.081 | 0.043 / 0.061 | 0.071 / 0.085 | model | met |
 | Release phases, re-enable, recovery from VINT = 0 V, band hold, supply step | all lock | all lock | all lock | all lock | model | met |
 | Mismatch samples lock (`model_mismatch`) | every sample | | 10 of 10 / 10 of 10 | | model | met |
-| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same or the 6-minute limit | schematic | open ('tool:'); on the restoring build the loop locked at every corner run (below) |
+| Whole-loop rows (function, lock time, mismatch, supply current and sensitivity, stability, VINT window, release, re-enable) | locked | ngspice stops every run before LOOP_EN | same | same | schematic | open ('tool:'); on the restoring build the loop locked at every corner run (below) |
 | Charge-pump mismatch, 0.4 to 0.7 V | 1.6 % | 0.20 / 0.42 % | 0.46 / 1.00 % | 0.27 / 0.75 % | schematic | met |
 | Lock shift change from the pump's charge per pulse (`pump_charge_shift`) | 20 ps | 6.6 ps | 50.3 ps | 5.2 ps | schematic | open at the slow corner |
 | Detector offset, 30 mismatch samples | 15 mV at 3 sigma | | -9.94 / +10.85 mV | | schematic | met |
 | Detector hysteresis | 1 mV | 0.024 mV | 0.077 mV | 0.182 mV | schematic | met |
-| PFD polarity and missed edges | right | right | right | right | schematic | met (fast corner from a rerun with a 0.4 ns step cap, below) |
+| PFD polarity and missed edges | right | right | right | right | schematic | met |
 | Bridge driver on-resistance | 0.1 % at the slow corner | 0.044 % | 0.081 % | | schematic | met |
 | Detection delay change, 1.08 to 1.32 V | 20 ps | 17 ps | 11 ps | 37.5 ps | schematic | open at the fast corner |
 | CCO top, code 63, VINT 0.7 V | 16 MHz at the slow corner | | 42.7 MHz | | schematic | met |
