@@ -113,7 +113,8 @@ def rerun_figures(rows, loop_en):
 def model_figures(binary, tmp_path, loop_en):
     record = loopmodel.run_model(binary, PARAMS, str(tmp_path / "run.rec"), STOP, code=CODE,
                                  loop_en_us=loop_en, en_us=EN_AT)
-    grid = np.arange(loop_en + 0.5, STOP + 1e-9, 0.5)
+    # the rerun table's own times, every 0.5 us
+    grid = np.arange(np.floor(loop_en / 0.5 + 1.0) * 0.5, STOP + 1e-9, 0.5)
     values = loopmodel.f_on_grid(record["edges"], grid * 1000.0)
     running = [t for t, value in zip(grid, values) if value is not None]
     return record, {"restarts": loopmodel.restarts(values),
@@ -121,7 +122,7 @@ def model_figures(binary, tmp_path, loop_en):
                     "end_vint": record["samples"][-1, 1]}
 
 
-def test_rerun_table_reads_both_runs():
+def test_rerun_table_reads_every_run():
     table = read_rerun()
     assert sorted(table) == [4.0, 4.1, 4.2]
     assert rerun_figures(table[4.1], 4.1) == {"restarts": 0, "last_running_us": pytest.approx(1.4), "end_vint": 0.0}
