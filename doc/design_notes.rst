@@ -1489,7 +1489,8 @@ Loop model
   0.41, 0.48, 0.46 and 0.35 V at the same times and a ring stopped for
   good at 6.6 us with VINT at 0.142 V, and LOOP_EN at 4.2 us one stop and
   restart, then a stop for good at 5.7 us with VINT at 0.104 V, and
-  LOOP_EN at 4.1 us no restart and the same end. Over 24
+  LOOP_EN at 4.1 us the same end after one restart, where the rerun had
+  none (both read on the rerun table's 0.5 us grid). Over 24
   LOOP_EN times from 4.0 to 4.92 us no run settled, in 13 the ring fell
   below its 1.5 MHz stop level and started again one to four times, and
   in every one it stopped for good by 20 us with VINT between 0 and
