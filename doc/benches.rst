@@ -102,7 +102,10 @@ with eight simulations at a time on 8 cores and nothing else on the
 machine but one restoring-build design run (the re-enable deck) during its
 first 11 minutes. A range covers the two temperature ends, and the
 ``release`` figures cover its eight phases. Runs that ngspice stopped with
-"timestep too small" are included as they ran.
+"timestep too small" are included as they ran. The file times also count
+any wait between writing a run's deck and starting it, which is why
+``release`` and ``reenable`` show more than their 6-minute limit, so those
+two rows are upper bounds only.
 
 .. list-table::
    :header-rows: 1

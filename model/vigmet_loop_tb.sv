@@ -105,6 +105,7 @@ module vigmet_loop_tb;
     #(VINT_SAMPLE);
     if (en) $fdisplay(record, "%.4f v %.6f", $realtime, loop.vint);
   end
+
   always @(en) $fdisplay(record, "%.4f en %0d", $realtime, en);
   always @(loop_en)
     if (loop_en === 1'b1) $fdisplay(record, "%.4f loop_en 1 %0d", $realtime, coarse);
