@@ -125,8 +125,10 @@ Second reading
        before the loop settles.
      - Lock needs a settled period, VINT inside 0.4 to 0.7 V and a mean
        VO-to-Q error near zero over both edges. READY follows LOOP_EN by 256
-       REF_CLK cycles.
-     - ``tools/loopmeasure.py`` and its tests, the loop rows
+       REF_CLK cycles and can come before the loop settles at the fast
+       corner, so the README has the host count FOUT from 40 us after EN.
+     - ``tools/loopmeasure.py`` and its tests, the loop rows, and the
+       lock-time rows for the 40 us
 
 Review of the first cut
 -----------------------
