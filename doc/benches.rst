@@ -184,7 +184,10 @@ longest single bench and sets the end of the spec check. The whole-loop
 decks stopped with "timestep too small" between 1.58 and 6.76 us at every
 corner and sample, the release deck at 2.92 us (slow) and 3.72 us (fast)
 in every phase, the re-enable deck at 4.85 us and the supply deck at
-4.39 us. None reached its 6-minute limit.
+4.39 us. None reached its 6-minute limit. A later ``.ci/run`` in a clean
+clone, after a change to documents alone and with nothing else on the
+machine, took 37.5 minutes (2,252 s), 2,142 s of it in the spec check and
+57 s in the planted fault, with the same 28 of 47 spec items passed.
 
 Crossings
 ---------
