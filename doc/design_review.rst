@@ -127,8 +127,8 @@ Second reading
        VO-to-Q error near zero over both edges. READY follows LOOP_EN by 256
        REF_CLK cycles and can come before the loop settles at the fast
        corner, so the README has the host count FOUT from 40 us after EN.
-     - ``tools/loopmeasure.py`` and its tests, the loop rows, and the
-       lock-time rows for the 40 us
+     - ``tools/loopmeasure.py`` and its tests, the loop rows (the lock-time
+       rows for the 40 us)
 
 Review of the first cut
 -----------------------

@@ -43,7 +43,7 @@ This is the second cut. Every block is on transistors and the lock of the loop i
 | REF_CLK | in | 24 MHz reference for the band search |
 | IBIAS | in | 2 uA into the pin |
 | FOUT | out | CCO output, about 7.9 MHz at 27 C typical, counted by the host |
-| READY | out | band found and loop closed for 256 REF_CLK cycles; the loop can still be settling when READY rises (F was 2 % below its final value at READY at the fast corner at 125 C, on the schematic in a design run on the restoring ngspice build; Benches, section Design runs on the restoring ngspice build), so the host counts FOUT from 40 us after EN |
+| READY | out | band found and loop closed for 256 REF_CLK cycles; the loop can still be settling when READY rises (at the fast corner at 125 C, F was 2 % below its final value at READY: schematic, a design run on the restoring ngspice build, in Benches), so the host counts FOUT from 40 us after EN |
 
 ## Results
 
