@@ -99,8 +99,7 @@ CPU time
 The times below are seconds of wall time for one run, from the file times of
 each run folder of the ``signoff run`` in the clean clone of ``.ci/run``,
 with eight simulations at a time on 8 cores and nothing else on the
-machine but one restoring-build design run (the re-enable deck) during its
-first 11 minutes. A range covers the two temperature ends, and the
+machine. A range covers the two temperature ends, and the
 ``release`` figures cover its eight phases. Runs that ngspice stopped with
 "timestep too small" are included as they ran. The file times also count
 any wait between writing a run's deck and starting it, which is why
@@ -116,78 +115,74 @@ two rows are upper bounds only.
      - slow
      - fast
    * - ``cp``
-     - 54 to 58
-     - 57 to 70
-     - 54
+     - 46 to 52
+     - 49 to 57
+     - 42 to 46
    * - ``cp_charge``
-     - 6
+     - 5
      - 5
      - 5
    * - ``offset``
-     - 9
-     - 9 (8 to 11 a sample)
-     - 13
+     - 7
+     - 9 (7 to 9 a sample)
+     - 8
    * - ``det_polarity``
+     - 129
+     - 128
      - 139
-     - 135
-     - 152
    * - ``detpath``
-     - 274
-     - 291
-     - 270
+     - 258
+     - 260
+     - 230
    * - ``tuning``
-     - 63 to 76
-     - 73 to 97
-     - 51 to 52
+     - 51 to 65
+     - 61 to 80
+     - 41 to 45
    * - ``cco_range``
      -
-     - 120
-     - 95
+     - 108
+     - 77
    * - ``startup``
-     - 104 to 108
-     - 71 to 83
-     - 102 to 107
+     - 74 to 78
+     - 56 to 62
+     - 88 to 93
    * - ``lockpoint``
-     - 224 to 235
-     - 219 to 223 (154 to 470 a sample)
-     - 219 to 240
+     - 203 to 210
+     - 198 to 207 (150 to 433 a sample)
+     - 205 to 212
    * - ``lockpoint_supply``
-     - 895
+     - 839
      -
      -
    * - ``loop_model``
-     - 269 to 270
-     - 229 to 244 (143 to 183 a sample)
-     - 231 to 292
+     - 257 to 263
+     - 219 to 236 (138 to 177 a sample)
+     - 208 to 272
    * - ``loop``
-     - 68 to 187
-     - 42 to 71 (33 to 383 a sample)
-     - 39 to 83
+     - 61 to 177
+     - 41 to 70 (30 to 307 a sample)
+     - 38 to 75
    * - ``release``
      -
-     - 506 to 563
-     - 549 to 627
+     - 416 to 472
+     - 455 to 526
    * - ``reenable``
-     - 815
+     - 695
      -
      -
    * - ``supply``
-     - 286
+     - 245
      -
      -
 
-The whole ``.ci/run`` took 43 minutes of wall time (2,563 s) on 8 cores,
-2,427 s of it in the spec check and 72 s in the planted fault, and ended
-SIGNOFF OPEN with every failing row on the open list. The earlier 95
-minutes had design runs sharing the machine. ``lockpoint_supply`` is the
-longest single bench and sets the end of the spec check. The whole-loop
+The whole ``.ci/run`` took 39 minutes of wall time (2,326 s) on 8 cores,
+2,213 s of it in the spec check and 55 s in the planted fault, and ended
+SIGNOFF OPEN with every failing row on the open list. ``lockpoint_supply``
+is the longest single bench and sets the end of the spec check. The whole-loop
 decks stopped with "timestep too small" between 1.58 and 6.76 us at every
 corner and sample, the release deck at 2.92 us (slow) and 3.72 us (fast)
 in every phase, the re-enable deck at 4.85 us and the supply deck at
-4.39 us. None reached its 6-minute limit. A later ``.ci/run`` in a clean
-clone, after a change to documents alone and with nothing else on the
-machine, took 37.5 minutes (2,252 s), 2,142 s of it in the spec check and
-57 s in the planted fault, with the same 28 of 47 spec items passed.
+4.39 us. None reached its 6-minute limit.
 
 Crossings
 ---------

@@ -47,7 +47,7 @@ This is the second cut. Every block is on transistors and the lock of the loop i
 
 ## Results
 
-Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of the last `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). That run ended SIGNOFF OPEN, with every failing row on the open list, in 43 minutes. The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
+Each figure names its source: schematic (a block bench on transistors), lock point (the `lockpoint` bench, clkgen and core on transistors from a bench clock with VINT held) or model (the `loop_model` bench, the real-number model with block figures simulated at the same corner and sample). No layout is drawn yet, so nothing is extracted. The figures come from the whole `signoff run` of the last `.ci/run` in a clean clone (`build/signoff/vigmet/spec/values.csv`). That run ended SIGNOFF OPEN, with every failing row on the open list, in 39 minutes. The slow corner is ss, 1.08 V, -40 C with low R and C, and the fast corner ff, 1.32 V, 125 C with high R and C. Each corner is also run at both temperature ends where a row says so. CPU times are in `doc/benches.rst`.
 
 Figures at -40 C and 125 C are given as a pair.
 
